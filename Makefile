@@ -1,0 +1,45 @@
+# Sikomp build, simulation and checks
+
+CORNER ?= typical
+TEMP ?= 25
+VDD ?= 1.2
+VCM ?= 0.25
+SEED ?= 0
+
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+COSIM_SO := build/cosim/sikomp_cal_cosim.so
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables size cosim sim check test signoff clean
+
+all: size cosim
+
+tables:
+	$(PYTHON) design/tables.py
+
+size: tables
+	$(PYTHON) design/size.py
+
+cosim: $(COSIM_SO)
+
+$(COSIM_SO): rtl/sikomp_cal.sv rtl/sikomp_cal_cosim.sv
+	mkdir -p build/cosim
+	cat rtl/sikomp_cal.sv rtl/sikomp_cal_cosim.sv > build/cosim/sikomp_cal_cosim.v
+	cd build/cosim && ngspice vlnggen sikomp_cal_cosim.v > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
+	test -f $@
+
+sim: cosim
+	$(PYTHON) -m benches.function --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --vcm $(VCM) --seed $(SEED)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+Sikomp input-referred noise estimate: preamp output noise over the gain at 1 kHz, latch in precharge as its load
+.include $ROOT/circuits/sikomp.spice
+.option method=gear reltol=1e-4
+* mid common mode where a row names none
+.param vcm=0.25
+
+* supply, reference and inputs
+Vdd vdd 0 {vdd}
+Iref irefsrc 0 5u
+Riref iref irefsrc 1k
+Vcm cm 0 {vcm}
+Vvid vid 0 dc 0 ac 1
+Einp srcp cm vid 0 0.5
+Einn srcn cm vid 0 -0.5
+Rinp inp srcp 1k
+Rinn inn srcn 1k
+Vclk clksrc 0 0
+Rclk clk clksrc 1k
+
+* reset code 100000, half unit on outp
+Vtrim5 trim5 0 {vdd}
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vhalf half 0 0
+
+Xdut vdd 0 inp inn clk iref out outb trim5 trim4 trim3 trim2 trim1 trim0 half sikomp_analog
+Cout out 0 5f
+
+.control
+ac lin 1 1k 1k
+let gain_1k = mag(v(xdut.outp) - v(xdut.outn))
+echo "gain_1k = $&gain_1k"
+noise v(xdut.outp, xdut.outn) vvid dec 20 1k 10g
+setplot noise1
+wrdata output_noise.txt onoise_spectrum
+setplot noise2
+echo "output_rms_ngspice_v = $&onoise_total"
+.endc
+.end

@@ -1,0 +1,122 @@
+"""Kit MOS device lines of hand-written SPICE subcircuits, for comparison with the sizing script."""
+
+import re
+from pathlib import Path
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([un]?)$", re.I)
+INTEGER = re.compile(r"^\d+$")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def length(text, where):
+    """A SPICE length in metres, with the suffix u, n or none."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise NetlistError(f"{where}: not a length: {text!r}")
+    return float(found.group(1)) * SCALE[found.group(2).lower()]
+
+
+def joined(text):
+    """Logical lines with continuations folded in and comments removed, each with its first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number}: continuation without a line")
+            lines[-1][1] += " " + line[1:].strip()
+            continue
+        lines.append([number, line])
+    return lines
+
+
+def device(tokens, where):
+    if len(tokens) < 6 or tokens[5].lower() not in MODELS:
+        raise NetlistError(f"{where}: expected NAME d g s b model, got {' '.join(tokens)!r}")
+    parameters = {}
+    for token in tokens[6:]:
+        key, equals, value = token.partition("=")
+        key = key.lower()
+        if not equals or key not in ("w", "l", "ng", "m") or key in parameters:
+            raise NetlistError(f"{where}: bad parameter {token!r}")
+        parameters[key] = value
+    if "w" not in parameters or "l" not in parameters:
+        raise NetlistError(f"{where}: w and l are required")
+    counts = {}
+    for key in ("ng", "m"):
+        value = parameters.get(key, "1")
+        if not INTEGER.match(value) or int(value) < 1:
+            raise NetlistError(f"{where}: {key} must be a positive integer, got {value!r}")
+        counts[key] = int(value)
+    return {"model": tokens[5].lower(), "w_um": round(length(parameters["w"], where) * 1e6, 6),
+            "l_um": round(length(parameters["l"], where) * 1e6, 6), "ng": counts["ng"], "m": counts["m"]}
+
+
+def parse(text, source="netlist"):
+    """Devices by subcircuit: {subckt: {instance: {model, w_um, l_um, ng, m}}}.
+
+    Only instances of sg13_lv_nmos and sg13_lv_pmos are read. Any of them outside a subcircuit, a nested
+    or unclosed .subckt, a repeated name or an unreadable value raises NetlistError.
+    """
+    blocks = {}
+    current = None
+    for number, line in joined(text):
+        where = f"{source}:{number}"
+        tokens = line.split()
+        word = tokens[0].lower()
+        if word == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt inside {current}")
+            if len(tokens) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            current = tokens[1].lower()
+            if current in blocks:
+                raise NetlistError(f"{where}: subcircuit {current} defined twice")
+            blocks[current] = {}
+        elif word == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            current = None
+        elif any(token.lower() in MODELS for token in tokens[1:]):
+            if current is None:
+                raise NetlistError(f"{where}: device outside a subcircuit")
+            name = tokens[0].upper()
+            if not name.startswith("X"):
+                raise NetlistError(f"{where}: a kit MOS is a subcircuit, so its name must begin with X")
+            if name in blocks[current]:
+                raise NetlistError(f"{where}: {name} repeated in {current}")
+            blocks[current][name] = device(tokens, where)
+    if current is not None:
+        raise NetlistError(f"{source}: .subckt {current} is not closed")
+    return blocks
+
+
+def parse_file(path):
+    path = Path(path)
+    return parse(path.read_text(), str(path))
+
+
+def differences(expected, found, tolerance=0.01):
+    """Every device of one block whose W, L, ng or m differ by more than tolerance, or that one side lacks."""
+    problems = []
+    for name in sorted(set(expected) | set(found)):
+        if name not in found:
+            problems.append(f"{name}: in the sizes, not in the netlist")
+            continue
+        if name not in expected:
+            problems.append(f"{name}: in the netlist, not in the sizes")
+            continue
+        want, have = expected[name], found[name]
+        if want["model"] != have["model"]:
+            problems.append(f"{name}: model {have['model']}, sized as {want['model']}")
+        for key in ("w_um", "l_um", "ng", "m"):
+            if abs(have[key] - want[key]) > tolerance * abs(want[key]):
+                problems.append(f"{name}: {key} {have[key]:g}, sized {want[key]:g}")
+    return problems

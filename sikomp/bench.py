@@ -1,0 +1,160 @@
+"""Bench set-up shared by the command benches and `make sim`: models, netlist and the standard fixture."""
+
+import argparse
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from sikomp import spice
+
+ROOT = spice.ROOT
+LEAF_BLOCKS = ["bias", "preamp", "trimdac", "latch", "srlatch"]
+CLOCK_NS = 20.0
+EDGE_PS = 50
+COSIM_INCLUDE = ROOT / "benches/cosim/sikomp_cal_logic.spice"
+
+
+@dataclass
+class Setup:
+    folder: Path
+    header: str
+    netlists: list
+    vdd: float
+    temp: float
+    corner: str
+    seed: int = 0
+    params: dict = field(default_factory=dict)
+    top: Path = ROOT / "circuits/sikomp.spice"
+
+    @property
+    def vcm(self):
+        return float(self.params.get("vcm", 0.25))
+
+
+def from_signoff():
+    """The run that the sign-off tool asked for, from its SIGNOFF_* variables."""
+    env = os.environ
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+               if not env.get(name)]
+    if missing:
+        raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+    known = {"SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
+             "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_HBT"}
+    params = {key[len("SIGNOFF_"):].lower(): value for key, value in env.items()
+              if key.startswith("SIGNOFF_") and key not in known}
+    return Setup(folder=Path(env["SIGNOFF_DIR"]),
+                 header=Path(env["SIGNOFF_HEADER"]).read_text(),
+                 netlists=[env["SIGNOFF_NETLIST"]],
+                 vdd=float(env["SIGNOFF_VDD"]), temp=float(env["SIGNOFF_TEMP"]),
+                 corner=env.get("SIGNOFF_CORNER", "?"), seed=int(env.get("SIGNOFF_SEED") or 0), params=params)
+
+
+def standalone(corner="typical", temp=None, vdd=None, seed=0, folder=None, **params):
+    """Our own run of the schematic at a corner, for `make sim` and the design decks."""
+    c = spice.corner(corner, temp, vdd)
+    folder = Path(folder or ROOT / "build/run/sim" / c.name)
+    header = spice.header(c, seed or None)
+    header += "".join(f".param {name}={value}\n" for name, value in params.items())
+    netlists = [str(ROOT / "circuits" / f"{block}.spice") for block in LEAF_BLOCKS]
+    return Setup(folder=folder, header=header, netlists=netlists, vdd=c.vdd, temp=c.temp, corner=c.name,
+                 seed=seed, params={name: str(value) for name, value in params.items()})
+
+
+def setup_from_environment(argv=None):
+    """The sign-off tool's run where it set one up, else our own from the command line."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return from_signoff()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--vcm", type=float, default=0.25)
+    parser.add_argument("--seed", type=int, default=0)
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    return standalone(args.corner, args.temp, args.vdd, args.seed, args.folder, vcm=args.vcm)
+
+
+def deck(setup, title, body, logic=False):
+    """A whole deck: models, leaf cells, the top netlist, the logic if asked, then the bench body."""
+    lines = [f"* {title}", setup.header.rstrip()]
+    lines += [f".include {path}" for path in setup.netlists]
+    lines.append(f".include {setup.top}")
+    if logic:
+        text = COSIM_INCLUDE.read_text().replace("$ROOT", str(ROOT))
+        lines.append(text.rstrip())
+    lines += [".option method=gear reltol=1e-4", body.rstrip(), ".end", ""]
+    return "\n".join(lines)
+
+
+def dc_inputs(vid="vid"):
+    return [f"Vinp srcp 0 {{vcm + ({vid})/2}}", f"Vinn srcn 0 {{vcm - ({vid})/2}}"]
+
+
+def swept_inputs(ac=False):
+    """Inputs from a differential source Vvid that DC, AC and noise analyses can sweep."""
+    source = "Vvid vid 0 dc 0 ac 1" if ac else "Vvid vid 0 dc 0"
+    return ["Vcm cm 0 {vcm}", source, "Einp srcp cm vid 0 0.5", "Einn srcn cm vid 0 -0.5"]
+
+
+def pwl_inputs(points, vcm):
+    """Inputs stepping through (time in s, differential in V) points, each side carrying half."""
+    def side(sign):
+        pairs = " ".join(f"{t:.6g} {vcm + sign * v / 2:.9g}" for t, v in points)
+        return f"pwl({pairs})"
+    return [f"Vinp srcp 0 {side(1)}", f"Vinn srcn 0 {side(-1)}"]
+
+
+def fixture(inputs=None, clock=True, trim_code=None, half=0):
+    """Supply, IREF, inputs and clock through 1 kohm with real edges, and the comparator itself.
+
+    trim_code None leaves trim5..trim0 and half to the logic; a number drives them from sources."""
+    edge = f"{EDGE_PS}p"
+    high_ns = CLOCK_NS / 2 - EDGE_PS / 1000
+    lines = ["Vdd vdd 0 {vdd}", "Iref irefsrc 0 5u", "Riref iref irefsrc 1k"]
+    lines += inputs or dc_inputs()
+    lines += ["Rinp inp srcp 1k", "Rinn inn srcn 1k"]
+    if clock:
+        lines.append(f"Vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_NS / 2:g}n {edge} {edge} {high_ns:g}n {CLOCK_NS:g}n)")
+    else:
+        lines.append("Vclk clksrc 0 0")
+    lines.append("Rclk clk clksrc 1k")
+    if trim_code is not None:
+        for bit in range(6):
+            lines.append(f"Vtrim{bit} trim{bit} 0 {{{(int(trim_code) >> bit) & 1}*vdd}}")
+        lines.append(f"Vhalf half 0 {{{int(half)}*vdd}}")
+    lines.append("Xdut vdd 0 inp inn clk iref out outb trim5 trim4 trim3 trim2 trim1 trim0 half sikomp_analog")
+    lines.append("Cout out 0 5f")
+    return "\n".join(lines) + "\n"
+
+
+def run(setup, text, name="run"):
+    return spice.run(text, setup.folder, name)
+
+
+WAVES = ["v(out)", "v(done)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(half)"]
+
+
+def whole_circuit(setup, title, points, stop_s, name, average_from_s=None):
+    """The comparator with the calibration logic in the loop, from reset, on a PWL differential input.
+
+    Returns the log's figures and a dict of waveforms on one time axis."""
+    import numpy as np
+    from sikomp import sequence
+
+    body = fixture(pwl_inputs(points, setup.vcm))
+    body += sequence.reset_source(setup.vdd) + "\nVcal cal 0 0\n"
+    body += "Xlogic vdd 0 clk rst_n cal out trim5 trim4 trim3 trim2 trim1 trim0 half done sikomp_cal_logic\n"
+    wave_file = f"{name}_waves.txt"
+    control = [".control", f"save {' '.join(WAVES)} i(vdd)", f"tran 0.1n {stop_s:.6g}"]
+    if average_from_s is not None:
+        control.append(f"meas tran idd_avg_a avg i(vdd) from={average_from_s:.6g} to={stop_s:.6g}")
+        control += ["let idd_ua = -idd_avg_a * 1e6", 'echo "idd_ua = $&idd_ua"']
+    control += [f"wrdata {wave_file} {' '.join(WAVES)}", ".endc"]
+    log = run(setup, deck(setup, title, body + "\n".join(control) + "\n", logic=True), name)
+    data = np.loadtxt(setup.folder / wave_file, ndmin=2)
+    if data.shape[1] != 2 * len(WAVES):
+        raise RuntimeError(f"{wave_file}: {data.shape[1]} columns, expected {2 * len(WAVES)}")
+    waves = {label[2:-1]: data[:, 2 * i + 1] for i, label in enumerate(WAVES)}
+    waves["time"] = data[:, 0]
+    return spice.values(log), waves

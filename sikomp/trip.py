@@ -1,0 +1,48 @@
+"""Trip point of the clocked comparator by bisection on the differential input, in one ngspice session."""
+
+import re
+
+# One rising edge at 10 ns decides. Precharge holds sn and rn high before it, so the SR latch start state is overwritten.
+SAMPLE_NS = 28
+STOP_NS = 30
+
+
+def control(low_v, high_v, steps, vdd, parameter="vid", prefix="trip"):
+    """ngspice control lines that bisect `parameter` between low_v and high_v, printing PREFIX_v at the end.
+
+    A decision high means the comparator read the input as above its trip point, so the trip lies below."""
+    if not low_v < high_v or steps < 1:
+        raise ValueError("bisection needs low < high and at least one step")
+    return f"""set {prefix}_lo = {low_v:.9g}
+set {prefix}_hi = {high_v:.9g}
+repeat {int(steps)}
+  let {prefix}_mid = (${prefix}_lo + ${prefix}_hi) / 2
+  set {prefix}_midv = "$&{prefix}_mid"
+  alterparam {parameter} = ${prefix}_midv
+  reset
+  tran 0.1n {STOP_NS}n
+  meas tran {prefix}_q find v(out) at={SAMPLE_NS}n
+  if {prefix}_q > {vdd / 2:.6g}
+    set {prefix}_hi = "${prefix}_midv"
+  else
+    set {prefix}_lo = "${prefix}_midv"
+  end
+end
+let {prefix}_final = (${prefix}_lo + ${prefix}_hi) / 2
+echo "{prefix}_v = $&{prefix}_final"
+echo "{prefix}_bounds = {low_v:.9g} {high_v:.9g} {int(steps)}"
+"""
+
+
+def parse(log, prefix="trip"):
+    """The trip point in volts, and whether it lies at an end of the searched range (so out of it)."""
+    found = re.findall(rf"^{prefix}_v = (\S+)\s*$", log, re.M)
+    bounds = re.findall(rf"^{prefix}_bounds = (\S+) (\S+) (\d+)\s*$", log, re.M)
+    if len(found) != 1 or len(bounds) != 1:
+        raise ValueError(f"trip search printed {len(found)} results for {prefix}")
+    value = float(found[0])
+    low, high, steps = float(bounds[0][0]), float(bounds[0][1]), int(bounds[0][2])
+    # the last interval is (high - low) / 2**steps wide, and an end's midpoint lies half of it inside
+    width = (high - low) / 2 ** steps
+    at_end = min(value - low, high - value) < 0.75 * width
+    return value, at_end

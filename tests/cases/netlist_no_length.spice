@@ -1,0 +1,4 @@
+* Parser case: no length
+.subckt bad a b c
+XM1 a b c c sg13_lv_nmos w=1u
+.ends

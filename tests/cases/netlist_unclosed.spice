@@ -1,0 +1,3 @@
+* Parser case: subcircuit never closed
+.subckt bad a b c
+XM1 a b c c sg13_lv_nmos w=1u l=0.13u

@@ -1,0 +1,129 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from design import netlist, size  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+SIZES = ROOT / "build/sizes.json"
+CIRCUITS = ROOT / "circuits"
+BLOCKS = ("bias", "preamp", "trimdac", "latch")
+
+
+# Netlist parser
+
+def test_known_netlist():
+    blocks = netlist.parse_file(CASES / "netlist_known.spice")
+    assert sorted(blocks) == ["pair", "sink"]
+    pair, sink = blocks["pair"], blocks["sink"]
+    assert sorted(pair) == ["XM1", "XM2", "XM3"]
+    assert pair["XM1"] == {"model": "sg13_lv_pmos", "w_um": pytest.approx(12), "l_um": pytest.approx(0.5),
+                           "ng": 4, "m": 1}
+    assert pair["XM2"] == pair["XM1"]
+    assert pair["XM3"]["m"] == 8 and pair["XM3"]["ng"] == 1
+    assert pair["XM3"]["w_um"] == pytest.approx(2.5)
+    assert sink["XMUNIT"]["w_um"] == pytest.approx(0.68) and sink["XMUNIT"]["l_um"] == pytest.approx(2)
+    assert sink["XMBIG"] == {"model": "sg13_lv_nmos", "w_um": pytest.approx(0.68), "l_um": pytest.approx(2),
+                             "ng": 2, "m": 32}
+
+
+@pytest.mark.parametrize("text, metres", [("1u", 1e-6), ("130n", 130e-9), ("2e-6", 2e-6), ("0.5U", 0.5e-6),
+                                          (".25u", 0.25e-6), ("1", 1.0)])
+def test_length_suffixes(text, metres):
+    assert netlist.length(text, "case") == pytest.approx(metres)
+
+
+@pytest.mark.parametrize("text", ["1x", "1um", "u", "", "1.2.3u", "1m"])
+def test_bad_length_raises(text):
+    with pytest.raises(netlist.NetlistError):
+        netlist.length(text, "case")
+
+
+@pytest.mark.parametrize("case", ["bad_number", "bad_nodes", "bad_multiplier", "no_length", "unclosed", "outside",
+                                  "expression", "repeated"])
+def test_garbled_netlist_raises(case):
+    with pytest.raises(netlist.NetlistError):
+        netlist.parse_file(CASES / f"netlist_{case}.spice")
+
+
+def test_missing_netlist_raises():
+    with pytest.raises(FileNotFoundError):
+        netlist.parse_file(CASES / "netlist_absent.spice")
+
+
+# Comparison
+
+def sized(w, l=0.5, ng=1, m=1, model="sg13_lv_nmos"):
+    return {"model": model, "w_um": w, "l_um": l, "ng": ng, "m": m}
+
+
+def test_differences_within_tolerance():
+    assert netlist.differences({"XM1": sized(10.0)}, {"XM1": sized(10.09)}) == []
+
+
+def test_differences_both_orders():
+    assert netlist.differences({"XM1": sized(10.0)}, {"XM1": sized(10.2)})
+    assert netlist.differences({"XM1": sized(10.2)}, {"XM1": sized(10.0)})
+    assert netlist.differences({"XM1": sized(1.0, m=2)}, {"XM1": sized(1.0, m=1)})
+    assert netlist.differences({"XM1": sized(1.0, ng=1)}, {"XM1": sized(1.0, ng=2)})
+    assert netlist.differences({"XM1": sized(1.0)}, {"XM1": sized(1.0, model="sg13_lv_pmos")})
+
+
+def test_differences_missing_device_either_side():
+    assert netlist.differences({"XM1": sized(1.0), "XM2": sized(1.0)}, {"XM1": sized(1.0)})
+    assert netlist.differences({"XM1": sized(1.0)}, {"XM1": sized(1.0), "XM2": sized(1.0)})
+
+
+# Sizing helpers
+
+PROCESS = {"grid_um": 0.01, "min_finger_um": 0.3}
+
+
+def test_grid_and_fingers():
+    assert size.on_grid(0.1249, 0.01) == pytest.approx(0.12)
+    count, width = size.fingers(53.5, 5.0, PROCESS, multiple=4)
+    assert count == 12 and width == pytest.approx(53.52)
+    assert size.fingers(0.5, 5.0, PROCESS) == (1, 0.5)
+    with pytest.raises(size.SizingError):
+        size.fingers(0.2, 5.0, PROCESS)
+
+
+def row(w, l, tau, temp=25.0):
+    return {"temp_c": temp, "wn_um": w, "ln_um": l, "wp_um": w, "lp_um": 0.13, "tau_s": tau}
+
+
+def test_cross_pick_least_area_in_both_orders():
+    small, large = row(0.5, 0.13, 60e-12), row(2.0, 0.13, 30e-12)
+    assert size.pick_cross([small, large], 25.0, 100e-12) is small
+    assert size.pick_cross([large, small], 25.0, 100e-12) is small
+    assert size.pick_cross([small, large], 25.0, 40e-12) is large
+    assert size.pick_cross([row(0.5, 0.13, 20e-12, temp=85.0), large], 25.0, 40e-12) is large
+    with pytest.raises(size.SizingError):
+        size.pick_cross([small, large], 25.0, 10e-12)
+
+
+# Netlists against the sizes
+
+def circuit_blocks():
+    files = sorted(CIRCUITS.glob("*.spice"))
+    found = {}
+    for path in files:
+        for name, devices in netlist.parse_file(path).items():
+            found[name] = devices
+    return found
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_netlist_matches_sizes(block):
+    assert SIZES.is_file(), f"{SIZES} is missing, run make size"
+    expected = json.loads(SIZES.read_text())["blocks"][block]
+    subckts = {name: devices for name, devices in circuit_blocks().items()
+               if name == block or name.endswith("_" + block)}
+    assert len(subckts) == 1, f"expected one subcircuit {block} in circuits/, found {sorted(subckts)}"
+    problems = netlist.differences(expected, next(iter(subckts.values())))
+    assert not problems, "\n".join(problems)

@@ -1,0 +1,39 @@
+import pytest
+
+from sikomp import bench, spice, trip
+
+STAND_IN = spice.ROOT / "tests/cases/trip_comparator.spice"
+
+
+def search(tmp_path, low, high, steps=12, vid_sign=1):
+    setup = bench.standalone("typical", folder=tmp_path, vcm=0.25)
+    setup.netlists, setup.top = [], STAND_IN
+    inputs = bench.dc_inputs("vid") if vid_sign > 0 else bench.dc_inputs("-vid")
+    body = ".param vid=0\n" + bench.fixture(inputs, trim_code=32)
+    body += ".control\n" + trip.control(low, high, steps, setup.vdd) + ".endc\n"
+    return trip.parse(bench.run(setup, bench.deck(setup, "trip search test", body), "trip"))
+
+
+def test_known_trip_point_is_found(tmp_path):
+    value, at_end = search(tmp_path, -0.04, 0.04)
+    assert value == pytest.approx(3.3e-3, abs=0.05e-3)
+    assert not at_end
+
+
+def test_swapped_inputs_drive_the_search_to_an_end(tmp_path):
+    value, at_end = search(tmp_path, -0.04, 0.04, vid_sign=-1)
+    assert at_end and abs(value) > 0.039
+
+
+def test_trip_outside_the_range_is_flagged(tmp_path):
+    value, at_end = search(tmp_path, -0.002, 0.002, steps=8)
+    assert at_end and value > 0.0019
+
+
+def test_garbled_or_missing_result_fails():
+    with pytest.raises(ValueError):
+        trip.parse("trip_v = 0.001\n")
+    with pytest.raises(ValueError):
+        trip.parse("nothing here\n")
+    with pytest.raises(ValueError):
+        trip.control(0.01, -0.01, 10, 1.2)
