@@ -12,9 +12,9 @@ export PYTHONPATH := $(CURDIR)
 COSIM_SO := build/cosim/sikomp_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size cosim sim check test signoff clean
+.PHONY: all tables size cosim logic-cells sim vcm-sweep check test signoff clean
 
-all: size cosim
+all: size cosim logic-cells
 
 tables:
 	$(PYTHON) design/tables.py
@@ -30,8 +30,17 @@ $(COSIM_SO): rtl/sikomp_cal.sv rtl/sikomp_cal_cosim.sv
 	cd build/cosim && ngspice vlnggen sikomp_cal_cosim.v > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
 	test -f $@
 
+logic-cells: build/rtl/sikomp_cal_cells.spice
+
+build/rtl/sikomp_cal_cells.spice: rtl/sikomp_cal.sv rtl/synth_cells.py
+	$(PYTHON) rtl/synth_cells.py
+
 sim: cosim
 	$(PYTHON) -m benches.function --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --vcm $(VCM) --seed $(SEED)
+
+vcm-sweep:
+	$(PYTHON) -m benches.vcm_sweep --corner slow_hot > doc/vcm-sweep.md
+	cat doc/vcm-sweep.md
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -27,6 +27,7 @@ def main():
     print(f"trim_code = {sequence.code(final, vdd)}")
     print(f"cycles = {measure.cycles(sequence.RESET_RELEASE_S, done_at, sequence.PERIOD_S)}")
     print(f"decisions = {len(VALUES)}")
+    # the logic runs through d_cosim here and draws no current: benches/supply.py has it in transistors
     print(f"idd_analog_ua = {figures['idd_ua']:.3f}")
     print(f"correct_pct = {100.0 * correct / len(VALUES):.2f}")
     return 0

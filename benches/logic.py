@@ -53,6 +53,8 @@ def bench(folder):
     build = folder / "verilator"
     if build.exists():
         shutil.rmtree(build)
+    run(["verilator", "--lint-only", "-Wall", "--top-module", "sikomp_cal", str(RTL)], folder / "verilator_lint.log",
+        folder, BUILD_TIMEOUT_S)
     run(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--top-module", "sikomp_cal_tb",
          "-Mdir", str(build), str(BENCH), str(RTL)], folder / "verilator_build.log", folder, BUILD_TIMEOUT_S)
     return run([str(build / "Vsikomp_cal_tb")], folder / "verilator_run.log", folder, RUN_TIMEOUT_S)

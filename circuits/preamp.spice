@@ -1,15 +1,15 @@
 * Sikomp preamp, sg13_lv_pmos only, every bulk on its own source
 .subckt preamp vdd vss inp inn outp outn pbias
 * tail: 8 copies of the reference diode, long L for a stiff 40 uA
-XMTAIL tail pbias vdd vdd sg13_lv_pmos w=10u l=2u ng=2 m=8
+XMTAIL tail pbias vdd vdd sg13_lv_pmos w=24.7u l=2u ng=5 m=8
 
-* pair: gm/ID near 20 at 20 uA, W L of 25 um2 for matching
-XMINP outn inp tail tail sg13_lv_pmos w=50u l=0.5u ng=10 m=1
-XMINN outp inn tail tail sg13_lv_pmos w=50u l=0.5u ng=10 m=1
+* pair: gm/ID near 20 at 20 uA, W L of 29 um2 for matching
+XMINP outn inp tail tail sg13_lv_pmos w=57.96u l=0.5u ng=12 m=1
+XMINN outp inn tail tail sg13_lv_pmos w=57.96u l=0.5u ng=12 m=1
 
 * loads: a quarter of the pair's W at a quarter of its current, so |Vgs| matches the pair's
-XMLOADP vss vss outp outp sg13_lv_pmos w=12.5u l=0.5u ng=5 m=1
-XMLOADN vss vss outn outn sg13_lv_pmos w=12.5u l=0.5u ng=5 m=1
+XMLOADP vss vss outp outp sg13_lv_pmos w=14.49u l=0.5u ng=3 m=1
+XMLOADN vss vss outn outn sg13_lv_pmos w=14.49u l=0.5u ng=3 m=1
 
 * estimated wire loads
 CWTAIL tail vss 5f

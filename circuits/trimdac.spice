@@ -1,18 +1,18 @@
 * Sikomp trim DAC: 63 steered units, a half unit and the bleed sinks
 .subckt trimdac vdd vss outp outn nbias trim5 trim4 trim3 trim2 trim1 trim0 half
 * bleed: 29 units a side, so each load keeps a quarter of its branch current at mid code
-XMBLEEDP outp nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 m=29
-XMBLEEDN outn nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 m=29
+XMBLEEDP outp nbias vss vss sg13_lv_nmos w=1.02u l=8u ng=1 m=29
+XMBLEEDN outn nbias vss vss sg13_lv_nmos w=1.02u l=8u ng=1 m=29
 
 * units: 0.25 uA each, long L for matching and output resistance
-XMBIT5 unit5 nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 m=32
-XMBIT4 unit4 nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 m=16
-XMBIT3 unit3 nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 m=8
-XMBIT2 unit2 nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 m=4
-XMBIT1 unit1 nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 m=2
-XMBIT0 unit0 nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 m=1
+XMBIT5 unit5 nbias vss vss sg13_lv_nmos w=1.02u l=8u ng=1 m=32
+XMBIT4 unit4 nbias vss vss sg13_lv_nmos w=1.02u l=8u ng=1 m=16
+XMBIT3 unit3 nbias vss vss sg13_lv_nmos w=1.02u l=8u ng=1 m=8
+XMBIT2 unit2 nbias vss vss sg13_lv_nmos w=1.02u l=8u ng=1 m=4
+XMBIT1 unit1 nbias vss vss sg13_lv_nmos w=1.02u l=8u ng=1 m=2
+XMBIT0 unit0 nbias vss vss sg13_lv_nmos w=1.02u l=8u ng=1 m=1
 * half unit: half the width of a unit at the same L
-XMHALF unith nbias vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=1
+XMHALF unith nbias vss vss sg13_lv_nmos w=0.51u l=8u ng=1 m=1
 
 * steering: a set bit sinks from outn, a clear bit from outp
 XMSWN5 outn trimd5 unit5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

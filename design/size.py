@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Device sizes of bias, preamp, trim DAC and latch from the gm/ID and delay tables."""
+"""Device sizes of bias, preamp and trim DAC from the gm/ID tables, and the latch's regeneration from the delay table."""
 
 import bisect
 import json
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, asdict
+from dataclasses import dataclass, asdict, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,31 +142,62 @@ def characterize(table, device, temp, vds=None):
     return device
 
 
-def biased(table, device, temp, vgs, vds):
-    """Current, gm/ID and Vdsat of a device held at a given VGS and VDS."""
-    device.vgs_v = vgs
-    device.id_a = table.value(device.l_um, temp, vgs, vds, "id_w_ua_um") * device.w_um * device.m * 1e-6
-    device.gm_id = table.value(device.l_um, temp, vgs, vds, "gm_id")
-    device.vdsat_v = table.value(device.l_um, temp, vgs, vds, "vdsat_v")
-    return device
-
-
 def minimum(name, kind, process):
     return Device(name, MODELS[kind], process["switch_w_um"], process["min_l_um"], 1, 1)
 
 
 # Blocks
 
-def pick_cross(delay, temp, tau_target):
-    """The cross-coupled pair of least gate area whose tau at temp meets the target, the faster on a tie."""
-    candidates = [row for row in delay if row["temp_c"] == temp and row["tau_s"] <= tau_target]
-    if not candidates:
-        raise SizingError(f"no cross-coupled pair in the delay table reaches tau {tau_target:.3g} s at {temp} C")
-    return min(candidates, key=lambda row: (row["wn_um"] * row["ln_um"] + row["wp_um"] * row["lp_um"], row["tau_s"]))
+def given(name, block, process):
+    """Devices of a block whose sizes are set elsewhere, checked against the process minima."""
+    devices = []
+    for instance, entry in block.items():
+        where = f"[{name}] {instance}"
+        if not isinstance(entry, dict) or set(entry) != {"kind", "w_um", "l_um", "ng"}:
+            raise SizingError(f"{where}: expected kind, w_um, l_um and ng")
+        if entry["kind"] not in MODELS:
+            raise SizingError(f"{where}: kind {entry['kind']!r} is neither nmos nor pmos")
+        ng = entry["ng"]
+        if not isinstance(ng, int) or isinstance(ng, bool) or ng < 1:
+            raise SizingError(f"{where}: ng must be a positive integer, got {ng!r}")
+        w, length = entry["w_um"], entry["l_um"]
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (w, length)):
+            raise SizingError(f"{where}: w_um and l_um must be numbers")
+        if length < process["min_l_um"] or w / ng < process["min_finger_um"]:
+            raise SizingError(f"{where}: {w:g} um / {length:g} um with {ng} fingers is below the process minimum")
+        if on_grid(w, process["grid_um"]) != round(w, 6) or on_grid(length, process["grid_um"]) != round(length, 6):
+            raise SizingError(f"{where}: {w:g} um / {length:g} um is off the {process['grid_um']:g} um grid")
+        devices.append(Device(instance.upper(), MODELS[entry["kind"]], float(w), float(length), ng, 1))
+    if not devices:
+        raise SizingError(f"[{name}] lists no devices")
+    return devices
+
+
+def latch_tau(delay, temp, nmos, pmos):
+    """Regeneration tau of the latch's cross-coupled pair from the delay table, log-interpolated in W.
+
+    The table holds pairs with the PMOS as wide as the NMOS, so any other pair raises.
+    """
+    if abs(pmos.w_um - nmos.w_um) > 1e-6:
+        raise SizingError(f"delay table has PMOS as wide as NMOS only, latch has {pmos.w_um:g} and {nmos.w_um:g} um")
+    rows = sorted((row for row in delay if row["temp_c"] == temp and abs(row["ln_um"] - nmos.l_um) < 1e-6
+                   and abs(row["lp_um"] - pmos.l_um) < 1e-6), key=lambda row: row["wn_um"])
+    widths = [row["wn_um"] for row in rows]
+    if len(set(widths)) != len(widths):
+        raise SizingError(f"delay table repeats a pair at {temp:g} C")
+    for row in rows:
+        if abs(row["wn_um"] - nmos.w_um) < 1e-6:
+            return row["tau_s"]
+    for low, high in zip(rows, rows[1:]):
+        if low["wn_um"] < nmos.w_um < high["wn_um"]:
+            share = math.log(nmos.w_um / low["wn_um"]) / math.log(high["wn_um"] / low["wn_um"])
+            return math.exp(math.log(low["tau_s"]) * (1 - share) + math.log(high["tau_s"]) * share)
+    raise SizingError(f"delay table does not cover an NMOS of {nmos.w_um:g} um / {nmos.l_um:g} um "
+                      f"with a PMOS of L {pmos.l_um:g} um at {temp:g} C")
 
 
 def size_all(nmos, pmos, delay, targets):
-    process, bias, preamp, dac, latch = (targets[key] for key in ("process", "bias", "preamp", "trimdac", "latch"))
+    process, bias, preamp, dac = (targets[key] for key in ("process", "bias", "preamp", "trimdac"))
     temp = process["size_temp_c"]
     grid = process["grid_um"]
 
@@ -228,52 +259,48 @@ def size_all(nmos, pmos, delay, targets):
     dac_devices += [unit(name, dac["bleed_units"]) for name in ("XMBLEEDP", "XMBLEEDN")]
     for k in [str(bit) for bit in range(len(dac["bits"]))] + ["H"]:
         dac_devices += [minimum(f"XMSWP{k}", "nmos", process), minimum(f"XMSWN{k}", "nmos", process),
-                        minimum(f"XMINVP{k}", "pmos", process), minimum(f"XMINVN{k}", "nmos", process)]
+                        minimum(f"XMINVP{k}", "pmos", process), minimum(f"XMINVN{k}", "nmos", process),
+                        minimum(f"XMBUFP{k}", "pmos", process), minimum(f"XMBUFN{k}", "nmos", process)]
 
-    # latch, from the delay table
-    swing = process["vdd"] / 2
-    tau_target = latch["delay_s"] / math.log(swing / latch["input_v"])
-    cross = pick_cross(delay, temp, tau_target)
-    output_cm = loads[0].vgs_v
-    input_l = on_grid(latch["input_l_um"], grid)
-    input_density = nmos.value(input_l, temp, output_cm, latch["input_vds_v"], "id_w_ua_um")
-    input_w = on_grid(max(cross["id_a"] * 1e6 / input_density, process["min_finger_um"]), grid)
-    metastable = cross["vm_v"]
-    latch_devices = [Device("XMTAILL", MODELS["nmos"], on_grid(input_w * latch["tail_to_input"], grid),
-                            on_grid(latch["tail_l_um"], grid), 1, 1)]
-    latch_devices += [biased(nmos, Device(name, MODELS["nmos"], input_w, input_l, 1, 1), temp, output_cm,
-                             latch["input_vds_v"]) for name in ("XMINL", "XMINR")]
-    latch_devices += [biased(nmos, Device(name, MODELS["nmos"], on_grid(cross["wn_um"], grid),
-                                          on_grid(cross["ln_um"], grid), 1, 1), temp, metastable, metastable)
-                      for name in ("XMNL", "XMNR")]
-    swing_p = process["vdd"] - metastable
-    latch_devices += [biased(pmos, Device(name, MODELS["pmos"], on_grid(cross["wp_um"], grid),
-                                          on_grid(cross["lp_um"], grid), 1, 1), temp, swing_p, swing_p)
-                      for name in ("XMPL", "XMPR")]
-    # The pair's own current and gm come from its transient run, because the 5 um wide sweep misses the
-    # narrow-width shift of a 0.5 um device by tens of percent.
-    for device in latch_devices[3:]:
-        device.id_a = cross["id_a"]
-        device.gm_id = (cross["gmn_s"] if device.model == MODELS["nmos"] else cross["gmp_s"]) / cross["id_a"]
-    latch_devices += [minimum(f"XMPRE{k}", "pmos", process) for k in range(1, 5)]
+    # latch and SR latch, as given
+    latch_devices = given("latch", targets["latch"], process)
+    srlatch_devices = given("srlatch", targets["srlatch"], process)
+    by_name = {device.name: device for device in latch_devices}
+    regeneration = targets["regeneration"]
+    cross = []
+    for key in ("cross_nmos", "cross_pmos"):
+        name = regeneration[key].upper()
+        if name not in by_name:
+            raise SizingError(f"[regeneration] {key} = {regeneration[key]!r} is not a device of [latch]")
+        cross.append(by_name[name])
+    if (cross[0].model, cross[1].model) != (MODELS["nmos"], MODELS["pmos"]):
+        raise SizingError("[regeneration] cross_nmos must be an NMOS and cross_pmos a PMOS")
 
     blocks = {
         "bias": [reference, copy, ndiode],
         "preamp": [tail] + pair + loads,
         "trimdac": dac_devices,
         "latch": latch_devices,
+        "srlatch": srlatch_devices,
     }
 
-    figures = predict(nmos, pmos, delay, targets, pair[0], loads[0], unit_current, cross, tau_target)
-    figures["latch_output_cm_v"] = output_cm
+    figures = predict(nmos, pmos, delay, targets, pair[0], loads[0], unit_current, cross)
+    figures["latch_output_cm_v"] = loads[0].vgs_v
     return blocks, units, figures
 
 
-def predict(nmos, pmos, delay, targets, pair, load, unit_current, cross, tau_target):
+def predict(nmos, pmos, delay, targets, pair, load, unit_current, cross):
     """Gain, trim reach and step at each temperature, and the latch delay, from the sized devices."""
-    preamp, latch, process = targets["preamp"], targets["latch"], targets["process"]
-    bits = sum(targets["trimdac"]["bits"])
-    figures = {"tau_target_s": tau_target}
+    preamp, dac, regeneration, process = (targets[key] for key in ("preamp", "trimdac", "regeneration", "process"))
+    bits = sum(dac["bits"])
+    growth = math.log(process["vdd"] / 2 / regeneration["input_v"])
+
+    # The load is sized for a quarter of the branch, but carries what the bleed and half the DAC leave.
+    sink = unit_current * (dac["bleed_units"] + (bits + 0.5) / 2)
+    if sink >= pair.id_a:
+        raise SizingError(f"bleed and DAC sink {sink * 1e6:.2f} uA of a {pair.id_a * 1e6:.2f} uA branch")
+    load = replace(load, id_a=pair.id_a - sink)
+    figures = {"tau_target_s": regeneration["delay_s"] / growth, "load_current_a": load.id_a}
     for temp in process["temps_c"]:
         label = f"{temp:g}C".replace("-", "m")
         _, gm_id_in, _, gds_id_in = operating(pmos, pair, temp, vds=preamp["pair_vds_v"])
@@ -287,25 +314,23 @@ def predict(nmos, pmos, delay, targets, pair, load, unit_current, cross, tau_tar
         figures[f"gain_gds_{label}_db"] = 20 * math.log10(gain_gds)
         figures[f"reach_{label}_v"] = bits * unit_current / gm_in
         figures[f"step_{label}_v"] = 2 * unit_current / gm_in
-        row = [r for r in delay if r["temp_c"] == temp and r["wn_um"] == cross["wn_um"] and r["ln_um"] == cross["ln_um"]]
-        if len(row) != 1:
-            raise SizingError(f"delay table has {len(row)} rows for the chosen pair at {temp} C")
-        figures[f"latch_tau_{label}_s"] = row[0]["tau_s"]
-        figures[f"latch_delay_{label}_s"] = row[0]["tau_s"] * math.log(process["vdd"] / 2 / latch["input_v"])
+        tau = latch_tau(delay, temp, *cross)
+        figures[f"latch_tau_{label}_s"] = tau
+        figures[f"latch_delay_{label}_s"] = tau * growth
     return figures
 
 
 # Output
 
 def table_text(blocks, units):
-    lines = [f"{'block':8} {'device':10} {'model':13} {'W um':>8} {'L um':>6} {'ng':>3} {'m':>3} "
+    lines = [f"{'block':8} {'device':12} {'model':13} {'W um':>8} {'L um':>6} {'ng':>3} {'m':>3} "
              f"{'I uA':>7} {'VGS V':>6} {'gm/ID':>6} {'Vdsat V':>7}"]
     for block, devices in list(blocks.items()) + [("unit", list(units.values()))]:
         for d in devices:
             current = f"{d.id_a * 1e6:7.2f}" if d.id_a else f"{'':7}"
             operating_point = (f"{d.vgs_v:6.3f} {d.gm_id:6.1f} {d.vdsat_v:7.3f}" if not math.isnan(d.gm_id)
                                else f"{'':6} {'':6} {'':7}")
-            lines.append(f"{block:8} {d.name:10} {d.model:13} {d.w_um:8.2f} {d.l_um:6.2f} {d.ng:3d} {d.m:3d} "
+            lines.append(f"{block:8} {d.name:12} {d.model:13} {d.w_um:8.2f} {d.l_um:6.2f} {d.ng:3d} {d.m:3d} "
                          f"{current} {operating_point}")
     return "\n".join(lines)
 
@@ -319,7 +344,8 @@ def figures_text(figures, temps):
                      f"{figures[f'gain_gds_{label}_db']:9.2f} {figures[f'reach_{label}_v'] * 1e3:9.2f} "
                      f"{figures[f'step_{label}_v'] * 1e3:8.3f} {figures[f'latch_tau_{label}_s'] * 1e12:7.1f} "
                      f"{figures[f'latch_delay_{label}_s'] * 1e9:9.3f}")
-    lines.append(f"latch tau target {figures['tau_target_s'] * 1e12:.0f} ps, "
+    lines.append(f"load current at mid code {figures['load_current_a'] * 1e6:.2f} uA, "
+                 f"latch tau target {figures['tau_target_s'] * 1e12:.0f} ps, "
                  f"latch input common mode {figures['latch_output_cm_v']:.3f} V")
     return "\n".join(lines)
 
@@ -340,6 +366,8 @@ def main():
         blocks, units, figures = size_all(nmos, pmos, delay, targets)
     except (TableError, SizingError) as error:
         sys.exit(f"size: {error}")
+    except KeyError as error:
+        sys.exit(f"size: {error} is missing from {TARGETS}")
     print(table_text(blocks, units))
     print(figures_text(figures, targets["process"]["temps_c"]))
     result = {

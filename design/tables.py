@@ -17,7 +17,7 @@ RUN = ROOT / "build/run/tables"
 OUT = ROOT / "build/tables"
 
 DEVICES = ("nmos", "pmos")
-LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0)
+LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 TEMPS_C = (-40.0, 25.0, 85.0)
 VDS_V = (0.15, 0.3, 0.45, 0.6, 0.9, 1.2)
 VGS_START_V = -0.3

@@ -135,26 +135,44 @@ def run(setup, text, name="run"):
 WAVES = ["v(out)", "v(done)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(half)"]
 
 
-def whole_circuit(setup, title, points, stop_s, name, average_from_s=None):
+LOGIC_CELLS = ROOT / "build/rtl/sikomp_cal_cells.spice"
+
+
+def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells=False):
     """The comparator with the calibration logic in the loop, from reset, on a PWL differential input.
 
+    The logic runs through d_cosim, or as the kit's standard cells in transistors with cells=True.
     Returns the log's figures and a dict of waveforms on one time axis."""
     import numpy as np
     from sikomp import sequence
 
     body = fixture(pwl_inputs(points, setup.vcm))
     body += sequence.reset_source(setup.vdd) + "\nVcal cal 0 0\n"
-    body += "Xlogic vdd 0 clk rst_n cal out trim5 trim4 trim3 trim2 trim1 trim0 half done sikomp_cal_logic\n"
+    logic = "sikomp_cal_cells" if cells else "sikomp_cal_logic"
+    body += f"Xlogic vdd 0 clk rst_n cal out trim5 trim4 trim3 trim2 trim1 trim0 half done {logic}\n"
+    if cells:
+        if not LOGIC_CELLS.exists():
+            raise RuntimeError(f"{LOGIC_CELLS} is missing: run make logic-cells")
+        body = f".include {LOGIC_CELLS}\n" + body
     wave_file = f"{name}_waves.txt"
     control = [".control", f"save {' '.join(WAVES)} i(vdd)", f"tran 0.1n {stop_s:.6g}"]
     if average_from_s is not None:
         control.append(f"meas tran idd_avg_a avg i(vdd) from={average_from_s:.6g} to={stop_s:.6g}")
         control += ["let idd_ua = -idd_avg_a * 1e6", 'echo "idd_ua = $&idd_ua"']
     control += [f"wrdata {wave_file} {' '.join(WAVES)}", ".endc"]
-    log = run(setup, deck(setup, title, body + "\n".join(control) + "\n", logic=True), name)
+    log = run(setup, deck(setup, title, body + "\n".join(control) + "\n", logic=not cells), name)
     data = np.loadtxt(setup.folder / wave_file, ndmin=2)
     if data.shape[1] != 2 * len(WAVES):
         raise RuntimeError(f"{wave_file}: {data.shape[1]} columns, expected {2 * len(WAVES)}")
     waves = {label[2:-1]: data[:, 2 * i + 1] for i, label in enumerate(WAVES)}
     waves["time"] = data[:, 0]
     return spice.values(log), waves
+
+
+def plain_deck(setup, path, **params):
+    """One of the sign-off decks as our own run: models and leaf cells after its title, parameters last."""
+    lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    extra = [f".param {name}={value}" for name, value in params.items()]
+    cells = [f".include {netlist}" for netlist in setup.netlists]
+    return "\n".join([lines[0], setup.header.rstrip(), *cells, *body, *extra, ".end", ""])

@@ -48,7 +48,7 @@ def kit():
 
 
 def header(c, mismatch_seed=None):
-    """Model sections, seed, temperature and vdd for one corner, as the kit's own decks load them."""
+    """Model sections, seed, temperature and vdd for one corner. A seed of 0 or None gives nominal models."""
     models = kit() / "libs.tech/ngspice/models"
     suffix = "_mismatch" if mismatch_seed else ""
     passive = c.passives

@@ -12,7 +12,7 @@ from design import netlist, size  # noqa: E402
 CASES = ROOT / "tests/cases"
 SIZES = ROOT / "build/sizes.json"
 CIRCUITS = ROOT / "circuits"
-BLOCKS = ("bias", "preamp", "trimdac", "latch")
+BLOCKS = ("bias", "preamp", "trimdac", "latch", "srlatch")
 
 
 # Netlist parser
@@ -93,18 +93,75 @@ def test_grid_and_fingers():
         size.fingers(0.2, 5.0, PROCESS)
 
 
+PROCESS_MINIMA = {"grid_um": 0.01, "min_finger_um": 0.3, "min_l_um": 0.13}
+
+
+def entry(kind="nmos", w=1.0, l=0.13, ng=1):
+    return {"kind": kind, "w_um": w, "l_um": l, "ng": ng}
+
+
+def test_given_sizes():
+    devices = size.given("latch", {"Xcrossnp": entry(), "Xcrosspp": entry("pmos", 2.0, 0.5, 2)}, PROCESS_MINIMA)
+    assert [d.name for d in devices] == ["XCROSSNP", "XCROSSPP"]
+    assert devices[1].sizes() == {"model": "sg13_lv_pmos", "w_um": 2.0, "l_um": 0.5, "ng": 2, "m": 1}
+
+
+@pytest.mark.parametrize("bad", [
+    {"kind": "nmos", "w_um": 1.0, "l_um": 0.13},
+    {**entry(), "m": 2},
+    entry(kind="npn"),
+    entry(ng=1.5),
+    entry(ng=0),
+    entry(w="1u"),
+    entry(w=0.5, ng=2),
+    entry(l=0.1),
+    entry(w=1.005),
+    "1u",
+])
+def test_given_garbled_raises(bad):
+    with pytest.raises(size.SizingError):
+        size.given("latch", {"Xgood": entry(), "Xbad": bad}, PROCESS_MINIMA)
+
+
+def test_given_empty_raises():
+    with pytest.raises(size.SizingError):
+        size.given("srlatch", {}, PROCESS_MINIMA)
+
+
 def row(w, l, tau, temp=25.0):
     return {"temp_c": temp, "wn_um": w, "ln_um": l, "wp_um": w, "lp_um": 0.13, "tau_s": tau}
 
 
-def test_cross_pick_least_area_in_both_orders():
-    small, large = row(0.5, 0.13, 60e-12), row(2.0, 0.13, 30e-12)
-    assert size.pick_cross([small, large], 25.0, 100e-12) is small
-    assert size.pick_cross([large, small], 25.0, 100e-12) is small
-    assert size.pick_cross([small, large], 25.0, 40e-12) is large
-    assert size.pick_cross([row(0.5, 0.13, 20e-12, temp=85.0), large], 25.0, 40e-12) is large
+def pair(w, l=0.13, wp=None):
+    return (size.Device("XN", "sg13_lv_nmos", w, l, 1, 1), size.Device("XP", "sg13_lv_pmos", wp or w, 0.13, 1, 1))
+
+
+def test_latch_tau_in_both_orders():
+    rows = [row(1.0, 0.13, 80e-12), row(4.0, 0.13, 20e-12), row(1.0, 0.5, 300e-12), row(1.0, 0.13, 10e-12, 85.0)]
+    for ordered in (rows, rows[::-1]):
+        assert size.latch_tau(ordered, 25.0, *pair(1.0)) == pytest.approx(80e-12)
+        assert size.latch_tau(ordered, 25.0, *pair(4.0)) == pytest.approx(20e-12)
+        # halfway in log W is halfway in log tau
+        assert size.latch_tau(ordered, 25.0, *pair(2.0)) == pytest.approx(40e-12)
+        assert size.latch_tau(ordered, 25.0, *pair(1.0, 0.5)) == pytest.approx(300e-12)
+        assert size.latch_tau(ordered, 85.0, *pair(1.0)) == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("case", [pair(0.5), pair(8.0), pair(1.0, 0.25), pair(1.0, wp=2.0)])
+def test_latch_tau_outside_table_raises(case):
+    rows = [row(1.0, 0.13, 80e-12), row(4.0, 0.13, 20e-12)]
     with pytest.raises(size.SizingError):
-        size.pick_cross([small, large], 25.0, 10e-12)
+        size.latch_tau(rows, 25.0, *case)
+
+
+def test_latch_tau_repeated_row_raises():
+    with pytest.raises(size.SizingError):
+        size.latch_tau([row(1.0, 0.13, 80e-12), row(1.0, 0.13, 70e-12)], 25.0, *pair(1.0))
+
+
+def test_missing_targets_raise(tmp_path):
+    with pytest.raises(size.SizingError):
+        size.load_inputs(targets=tmp_path / "targets.toml")
 
 
 # Netlists against the sizes

@@ -118,6 +118,18 @@ def test_nmos_intrinsic_gain_grows_with_length(gmid):
     assert gains[2.0] > 2 * gains[0.13]
 
 
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_gm_id_falls_with_length_at_fixed_density(gmid, device):
+    """At a fixed current per width a longer channel sits deeper in inversion."""
+    table = DeviceTable(gmid[device])
+    values = []
+    for length in (1.0, 2.0, 4.0, 8.0):
+        vgs = table.solve(length, 25.0, "id_w_ua_um", 0.1, vds=0.6)
+        values.append(table.value(length, 25.0, vgs, 0.6, "gm_id"))
+    assert all(b < a for a, b in zip(values, values[1:]))
+    assert 1.2 < values[1] / values[3] < 2.0
+
+
 def test_ft_falls_with_length(gmid):
     for device in tables.DEVICES:
         table = DeviceTable(gmid[device])

@@ -100,7 +100,7 @@ cdone done 0 5f
 .control
 set num_threads=1
 save v(done) v(code) v(half) v(cal) v(rst_n) vdd#branch
-tran 20p {STOP_NS * ns:g} 0 100p
+tran 20p {STOP_NS * ns:g}
 meas tran t_done_first when v(done)={vdd / 2:g} rise=1
 meas tran t_done_fall when v(done)={vdd / 2:g} fall=1
 meas tran t_done_second when v(done)={vdd / 2:g} rise=2

@@ -1,0 +1,27 @@
+"""Supply current at 50 MHz, logic included as the kit's standard cells in transistors.
+
+The average is taken over the first 20 cycles of the search from reset, where the logic toggles
+most. A whole calibration and decision sequence in transistors runs past 13 minutes of CPU."""
+
+import sys
+
+from sikomp import bench, sequence
+
+FIRST_EDGE = 2
+LAST_EDGE = 22
+
+
+def main():
+    setup = bench.setup_from_environment()
+    stop = sequence.edge(LAST_EDGE)
+    figures, waves = bench.whole_circuit(setup, "supply current with the logic in transistors", [(0.0, 0.0)],
+                                         stop, "supply", average_from_s=sequence.edge(FIRST_EDGE), cells=True)
+    trim5 = sequence.sample(waves["time"], waves["trim5"], stop)[0]
+    if waves["done"].max() > setup.vdd / 2 or not 0 <= trim5 <= setup.vdd:
+        raise SystemExit("supply: the logic is not searching as it should")
+    print(f"idd_ua = {figures['idd_ua']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and again in a
+second reading of the plan and the specification. Each finding below is a failing case that
+they could show. The fix went into the design, no limit was eased, and the last column names
+the test or run that covers the case today, or the part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Vcm = 0.15 V at slow_hot: loads at a lower gm/ID than the pair push the pair into
+       triode, for 2 to 9 dB of gain and up to 0.58 mV of noise.
+     - high
+     - Loads at the pair's current density (same L, W a quarter of the pair's), gain from the
+       current ratio, bleed and DAC sinking the rest of the branch current. The pair's Vsd
+       then equals Vcm.
+     - preamp_gain and input_noise rows at Vcm 0.15 and 0.35 V at every corner; benches/gain.sp
+       prints each pair device's Vsd minus Vdsat; ``make vcm-sweep`` records 0.10 to 0.40 V at
+       slow_hot in doc/vcm-sweep.md. The sweep shows 1.5 dB from 0.15 V up, more than the 1 dB
+       aimed at, with the row met (doc/notes/preamp-gain-vcm.md).
+   * - The gain moves three times faster than an error of the sink-to-tail ratio; at
+       slow_cold, 1.08 V and Vcm 0.35 V the tail runs a few percent low.
+     - medium
+     - Long-channel mirrors from one IREF. The replica fallback is kept in reserve.
+     - preamp_gain at slow_cold and fast_cold; the Vcm sweep above.
+   * - The noise figure read from inoise_total over 1 kHz to 10 GHz is 1.1 to 1.5 mV at every
+       corner, because the input-referred density is flat above the output pole.
+     - high
+     - noise_uv is the rms of the preamp's differential output density divided by the gain at
+       1 kHz, with the latch in precharge as the load (sikomp/noise.py).
+     - tests/test_noise.py: an RC stage in ngspice gives kT/C within 3%, the input-referred
+       integral is more than three times larger, and upper limits of 10 and 100 GHz agree
+       within 3%.
+   * - Noise budget at slow_hot is 2% from the limit with a 30 fF output node.
+     - medium
+     - Target of 320 uV at slow_hot, with kit MIM capacitors at the outputs if needed.
+     - input_noise row at slow_hot, both Vcm.
+   * - When the model and the transistors settle on adjacent codes their residuals differ by a
+       whole step, over the 0.8 mV of the agreement row.
+     - high
+     - The model evaluates its residual at the transistors' final code and half state.
+     - Not built yet: the model (signoff/pending).
+   * - The trim weight Iu / gm_in moves by about 20% over temperature, so the reach is smallest
+       when cold and the step largest when hot.
+     - medium
+     - Reach sized for the cold end, half-unit rounding for the hot end.
+     - trim_range at fast_cold and slow_hot; the drift bench is not built yet.
+   * - RST_N held low while CLK is stopped never resets a synchronous design, and RST_N or CAL
+       edges near a clock edge can release flops in different cycles.
+     - medium
+     - Asynchronous reset released through two flops, CAL through a two-flop synchronizer with
+       edge detection.
+     - The Icarus reset test with the clock stopped during reset, and the logic bench sweeping
+       RST_N and CAL over 20 clock phases (benches/logic.py).
+   * - CI time: the plan's bench table adds up to about 7,650 CPU seconds, and faults aimed at
+       the calibration rows would add 3,600 s more.
+     - medium
+     - Two calibration samples per condition, searches in one ngspice session per sample,
+       faults aimed at short rows only.
+     - doc/notes/ci-time.md, from report.json of a whole run.
+   * - DONE is still high right after a CAL pulse, so the microcontroller can read the old 1,
+       reconnect its signal and let the search run on a 100 mV input.
+     - medium
+     - DONE falls within three rising clock edges of CAL rising. The user holds CAL high until
+       DONE falls and keeps the inputs shorted until DONE rises again.
+     - The logic bench checks the fall of DONE and a second calibration with this handshake.

@@ -10,4 +10,4 @@ Far below threshold the channel current reported by PSP changes sign, and gm/ID 
 
 ## Narrow devices
 
-The sweeps use one finger of 5 um. A 0.5 um wide sg13_lv_nmos at L 0.13 um carries 6.8 uA in the cross-coupled pair run where the 5 um table predicts 10.9 uA at the same bias. The sizing script therefore takes the latch's cross-coupled devices from their own transient run. Devices narrower than about 1 um sized from the gm/ID tables (the trim DAC unit and the latch input pair) should be checked in simulation. The DAC ratios do not suffer, because the NMOS diode is made of the same units.
+The sweeps use one finger of 5 um. A 0.5 um wide sg13_lv_nmos at L 0.13 um carries 6.8 uA in the cross-coupled pair run where the 5 um table predicts 10.9 uA at the same bias. The latch is therefore sized in its own transient runs, and the sizing script takes its devices as given. The trim DAC unit (1.02 um wide) is sized from the tables and should be checked in simulation. The DAC ratios do not suffer, because the NMOS diode is made of the same units.

@@ -1,0 +1,6 @@
+# ngspice control traps met in the benches
+
+- A DC sweep takes a source, not a .param, so the trim bench failed with "vid is not in the circuit". The swept benches now drive the inputs from one differential source Vvid through two E sources around Vcm.
+- meas results live in the plot of their analysis and are gone once the next analysis starts, so arithmetic on them after a reset failed. The benches keep each result in a control variable (set NAME = "$&vector") or print it at once.
+- `meas ... val={vdd/2}` is not evaluated in a control block. The delay deck takes the threshold from v(vdd) first.
+- A deck's own `.param vcm` must come before the tool's, which it appends at the end, so the decks give 0.25 V as a default for rows that name no common mode.
