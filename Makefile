@@ -24,19 +24,20 @@ size: tables
 
 cosim: $(COSIM_SO)
 
-$(COSIM_SO): rtl/sikomp_cal.sv rtl/sikomp_cal_cosim.sv
-	mkdir -p build/cosim
-	cat rtl/sikomp_cal.sv rtl/sikomp_cal_cosim.sv > build/cosim/sikomp_cal_cosim.v
-	cd build/cosim && ngspice vlnggen sikomp_cal_cosim.v > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
-	test -f $@
+# vlnggen exits 0 even when Verilator fails, so the script removes the old library and checks for a new one
+$(COSIM_SO): rtl/sikomp_cal.sv rtl/sikomp_cal_cosim.sv benches/cosim/build.py
+	$(PYTHON) benches/cosim/build.py
 
 logic-cells: build/rtl/sikomp_cal_cells.spice
 
 build/rtl/sikomp_cal_cells.spice: rtl/sikomp_cal.sv rtl/synth_cells.py
 	$(PYTHON) rtl/synth_cells.py
 
-sim: cosim
-	$(PYTHON) -m benches.function --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --vcm $(VCM) --seed $(SEED)
+SIM_ARGS = --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --vcm $(VCM) --seed $(SEED)
+
+sim: cosim logic-cells
+	$(PYTHON) -m benches.function $(SIM_ARGS)
+	$(PYTHON) -m benches.supply $(SIM_ARGS)
 
 vcm-sweep:
 	$(PYTHON) -m benches.vcm_sweep --corner slow_hot > doc/vcm-sweep.md

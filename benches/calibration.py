@@ -12,7 +12,8 @@ def main():
     setup = bench.setup_from_environment()
     points = sequence.ramps(RAMP_V, RAMP_CYCLES)
     stop = sequence.stop_time(2 * RAMP_CYCLES)
-    _, waves = bench.whole_circuit(setup, "calibration and residual offset", points, stop, "calibration")
+    _, waves = bench.whole_circuit(setup, "calibration and residual offset", points, stop, "calibration",
+                                  max_step="20p")
     t, vdd = waves["time"], setup.vdd
 
     done_at = sequence.rising_time(t, waves["done"], vdd / 2, sequence.RESET_RELEASE_S)

@@ -16,8 +16,8 @@ def main():
     stop = sequence.edge(LAST_EDGE)
     figures, waves = bench.whole_circuit(setup, "supply current with the logic in transistors", [(0.0, 0.0)],
                                          stop, "supply", average_from_s=sequence.edge(FIRST_EDGE), cells=True)
-    trim5 = sequence.sample(waves["time"], waves["trim5"], stop)[0]
-    if waves["done"].max() > setup.vdd / 2 or not 0 <= trim5 <= setup.vdd:
+    # bit 4 goes out as a trial at edge 12, and done must stay low: the search is running
+    if waves["done"].max() > setup.vdd / 2 or waves["trim4"].max() < setup.vdd / 2:
         raise SystemExit("supply: the logic is not searching as it should")
     print(f"idd_ua = {figures['idd_ua']:.3f}")
     return 0

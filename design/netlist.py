@@ -1,8 +1,9 @@
-"""Kit MOS device lines of hand-written SPICE subcircuits, for comparison with the sizing script."""
+"""Kit MOS device lines and subcircuit calls of the SPICE netlists, for comparison with the sizing script."""
 
 import re
 from pathlib import Path
 
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([un]?)$", re.I)
@@ -59,13 +60,33 @@ def device(tokens, where):
             "l_um": round(length(parameters["l"], where) * 1e6, 6), "ng": counts["ng"], "m": counts["m"]}
 
 
-def parse(text, source="netlist"):
-    """Devices by subcircuit: {subckt: {instance: {model, w_um, l_um, ng, m}}}.
+def defined(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    names = set()
+    for _, line in joined(text):
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt" and len(tokens) > 1:
+            names.add(tokens[1].lower())
+    return names
 
-    Only instances of sg13_lv_nmos and sg13_lv_pmos are read. Any of them outside a subcircuit, a nested
-    or unclosed .subckt, a repeated name or an unreadable value raises NetlistError.
+
+def circuit_subcircuits(folder=CIRCUITS):
+    names = set()
+    for path in sorted(Path(folder).glob("*.spice")):
+        names |= defined(path.read_text())
+    return names
+
+
+def read(text, source="netlist", subcircuits=()):
+    """Devices and subcircuit instances by subcircuit.
+
+    Devices are {subckt: {instance: {model, w_um, l_um, ng, m}}} for sg13_lv_nmos and sg13_lv_pmos, and
+    instances are {subckt: {instance: cell}} for X lines that call a subcircuit defined in the text or named in
+    subcircuits. Any other X line, a device outside a subcircuit, a nested or unclosed .subckt, a repeated name
+    or an unreadable value raises NetlistError.
     """
-    blocks = {}
+    known = defined(text) | {name.lower() for name in subcircuits}
+    blocks, instances = {}, {}
     current = None
     for number, line in joined(text):
         where = f"{source}:{number}"
@@ -79,7 +100,7 @@ def parse(text, source="netlist"):
             current = tokens[1].lower()
             if current in blocks:
                 raise NetlistError(f"{where}: subcircuit {current} defined twice")
-            blocks[current] = {}
+            blocks[current], instances[current] = {}, {}
         elif word == ".ends":
             if current is None:
                 raise NetlistError(f"{where}: .ends without .subckt")
@@ -90,17 +111,42 @@ def parse(text, source="netlist"):
             name = tokens[0].upper()
             if not name.startswith("X"):
                 raise NetlistError(f"{where}: a kit MOS is a subcircuit, so its name must begin with X")
-            if name in blocks[current]:
+            if name in blocks[current] or name in instances[current]:
                 raise NetlistError(f"{where}: {name} repeated in {current}")
             blocks[current][name] = device(tokens, where)
+        elif word.startswith("x"):
+            # Sizes on a call of our own would be parameters that the comparison never sees, so they raise.
+            cell = tokens[-1].lower()
+            if len(tokens) < 2 or cell not in known or any("=" in token for token in tokens[1:]):
+                raise NetlistError(f"{where}: {tokens[0]} is neither a kit MOS nor a call of a known subcircuit")
+            if cell == current:
+                raise NetlistError(f"{where}: {current} calls itself")
+            name = tokens[0].upper()
+            calls = instances.setdefault(current, {})
+            if name in calls or name in blocks.get(current, {}):
+                raise NetlistError(f"{where}: {name} repeated in {current}")
+            calls[name] = cell
     if current is not None:
         raise NetlistError(f"{source}: .subckt {current} is not closed")
-    return blocks
+    return blocks, instances
 
 
-def parse_file(path):
+def parse(text, source="netlist", subcircuits=()):
+    """Kit MOS devices by subcircuit: {subckt: {instance: {model, w_um, l_um, ng, m}}}."""
+    return read(text, source, subcircuits)[0]
+
+
+def read_file(path, subcircuits=None):
+    """Devices and instances of one file, with the subcircuits of circuits/ known unless others are given."""
     path = Path(path)
-    return parse(path.read_text(), str(path))
+    text = path.read_text()
+    if subcircuits is None:
+        subcircuits = circuit_subcircuits()
+    return read(text, str(path), subcircuits)
+
+
+def parse_file(path, subcircuits=None):
+    return read_file(path, subcircuits)[0]
 
 
 def differences(expected, found, tolerance=0.01):
@@ -119,4 +165,17 @@ def differences(expected, found, tolerance=0.01):
         for key in ("w_um", "l_um", "ng", "m"):
             if abs(have[key] - want[key]) > tolerance * abs(want[key]):
                 problems.append(f"{name}: {key} {have[key]:g}, sized {want[key]:g}")
+    return problems
+
+
+def call_differences(expected, found):
+    """Every subcircuit call of one block that one side lacks or that calls another cell."""
+    problems = []
+    for name in sorted(set(expected) | set(found)):
+        if name not in found:
+            problems.append(f"{name}: in the sizes, not in the netlist")
+        elif name not in expected:
+            problems.append(f"{name}: in the netlist, not in the sizes")
+        elif found[name] != expected[name].lower():
+            problems.append(f"{name}: calls {found[name]}, sized as {expected[name]}")
     return problems

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Device sizes of bias, preamp and trim DAC from the gm/ID tables, and the latch's regeneration from the delay table."""
+"""Device sizes of bias, preamp and trim DAC cells from the gm/ID tables, and the latch's regeneration from the delay table."""
 
 import bisect
 import json
@@ -221,7 +221,6 @@ def size_all(nmos, pmos, delay, targets):
         return characterize(nmos, Device(name, MODELS["nmos"], width, unit_l, 1, count, current * count), temp,
                             vds=dac["unit_vds_v"])
 
-    units = {"XMUNIT": unit("XMUNIT", 1)}
     ndiode = characterize(nmos, Device("XMNDIODE", MODELS["nmos"], unit_w, unit_l, 1, bias["ndiode_units"],
                                        unit_current * bias["ndiode_units"]), temp)
     copy = characterize(pmos, Device("XMCOPY", MODELS["pmos"], reference.w_um, mirror_l, reference.ng, 1, iref), temp,
@@ -253,14 +252,22 @@ def size_all(nmos, pmos, delay, targets):
     tail = characterize(pmos, Device("XMTAIL", MODELS["pmos"], reference.w_um, reference.l_um, reference.ng,
                                      preamp["tail_ratio"], iref * preamp["tail_ratio"]), temp, vds=preamp["tail_vds_v"])
 
-    # trim DAC devices
-    dac_devices = [unit(f"XMBIT{k}", count) for k, count in zip(range(len(dac["bits"]) - 1, -1, -1), dac["bits"])]
-    dac_devices.append(unit("XMHALF", 1, width=on_grid(unit_w / 2, grid), current=unit_current / 2))
-    dac_devices += [unit(name, dac["bleed_units"]) for name in ("XMBLEEDP", "XMBLEEDN")]
+    # trim DAC cells, each unit with its own switch pair
+    if len({dac["unit_cell"], dac["half_cell"], "trimdac"}) != 3:
+        raise SizingError("[trimdac] unit_cell, half_cell and the DAC itself need three different names")
+    switches = [minimum("XMSWN", "nmos", process), minimum("XMSWP", "nmos", process)]
+    unit_cell = [unit("XMUNIT", 1)] + switches
+    half_cell = [unit("XMHALF", 1, width=on_grid(unit_w / 2, grid), current=unit_current / 2)] + \
+        [replace(device) for device in switches]
+
+    # trim DAC top: bleed, bit drivers and the cell calls
+    dac_devices = [unit(name, dac["bleed_units"]) for name in ("XMBLEEDP", "XMBLEEDN")]
     for k in [str(bit) for bit in range(len(dac["bits"]))] + ["H"]:
-        dac_devices += [minimum(f"XMSWP{k}", "nmos", process), minimum(f"XMSWN{k}", "nmos", process),
-                        minimum(f"XMINVP{k}", "pmos", process), minimum(f"XMINVN{k}", "nmos", process),
+        dac_devices += [minimum(f"XMINVP{k}", "pmos", process), minimum(f"XMINVN{k}", "nmos", process),
                         minimum(f"XMBUFP{k}", "pmos", process), minimum(f"XMBUFN{k}", "nmos", process)]
+    calls = {f"XU{bit}_{index}": dac["unit_cell"]
+             for bit, count in zip(range(len(dac["bits"]) - 1, -1, -1), dac["bits"]) for index in range(count)}
+    calls["XUH"] = dac["half_cell"]
 
     # latch and SR latch, as given
     latch_devices = given("latch", targets["latch"], process)
@@ -279,6 +286,8 @@ def size_all(nmos, pmos, delay, targets):
     blocks = {
         "bias": [reference, copy, ndiode],
         "preamp": [tail] + pair + loads,
+        dac["unit_cell"]: unit_cell,
+        dac["half_cell"]: half_cell,
         "trimdac": dac_devices,
         "latch": latch_devices,
         "srlatch": srlatch_devices,
@@ -286,7 +295,7 @@ def size_all(nmos, pmos, delay, targets):
 
     figures = predict(nmos, pmos, delay, targets, pair[0], loads[0], unit_current, cross)
     figures["latch_output_cm_v"] = loads[0].vgs_v
-    return blocks, units, figures
+    return blocks, {"trimdac": calls}, figures
 
 
 def predict(nmos, pmos, delay, targets, pair, load, unit_current, cross):
@@ -322,16 +331,21 @@ def predict(nmos, pmos, delay, targets, pair, load, unit_current, cross):
 
 # Output
 
-def table_text(blocks, units):
+def table_text(blocks, instances):
     lines = [f"{'block':8} {'device':12} {'model':13} {'W um':>8} {'L um':>6} {'ng':>3} {'m':>3} "
              f"{'I uA':>7} {'VGS V':>6} {'gm/ID':>6} {'Vdsat V':>7}"]
-    for block, devices in list(blocks.items()) + [("unit", list(units.values()))]:
+    for block, devices in blocks.items():
         for d in devices:
             current = f"{d.id_a * 1e6:7.2f}" if d.id_a else f"{'':7}"
             operating_point = (f"{d.vgs_v:6.3f} {d.gm_id:6.1f} {d.vdsat_v:7.3f}" if not math.isnan(d.gm_id)
                                else f"{'':6} {'':6} {'':7}")
             lines.append(f"{block:8} {d.name:12} {d.model:13} {d.w_um:8.2f} {d.l_um:6.2f} {d.ng:3d} {d.m:3d} "
                          f"{current} {operating_point}")
+    for block, calls in instances.items():
+        counts = {}
+        for cell in calls.values():
+            counts[cell] = counts.get(cell, 0) + 1
+        lines.append(f"{block:8} calls " + ", ".join(f"{count} x {cell}" for cell, count in counts.items()))
     return "\n".join(lines)
 
 
@@ -363,18 +377,18 @@ def load_inputs(tables=TABLES, targets=TARGETS):
 def main():
     try:
         nmos, pmos, delay, targets = load_inputs()
-        blocks, units, figures = size_all(nmos, pmos, delay, targets)
+        blocks, instances, figures = size_all(nmos, pmos, delay, targets)
     except (TableError, SizingError) as error:
         sys.exit(f"size: {error}")
     except KeyError as error:
         sys.exit(f"size: {error} is missing from {TARGETS}")
-    print(table_text(blocks, units))
+    print(table_text(blocks, instances))
     print(figures_text(figures, targets["process"]["temps_c"]))
     result = {
         "generated": "by design/size.py from build/tables and design/targets.toml",
         "blocks": {block: {d.name: d.sizes() for d in devices} for block, devices in blocks.items()},
-        "units": {d.name: d.sizes() for d in units.values()},
-        "operating_points": {d.name: asdict(d) for devices in blocks.values() for d in devices},
+        "instances": instances,
+        "operating_points": {block: {d.name: asdict(d) for d in devices} for block, devices in blocks.items()},
         "figures": figures,
     }
     SIZES.parent.mkdir(parents=True, exist_ok=True)

@@ -70,3 +70,10 @@ the test or run that covers the case today, or the part that will.
      - DONE falls within three rising clock edges of CAL rising. The user holds CAL high until
        DONE falls and keeps the inputs shorted until DONE rises again.
      - The logic bench checks the fall of DONE and a second calibration with this handshake.
+   * - Found in the latch's own transient runs: the plan lets the preamp's output common mode,
+       the latch's Vgs, fall to 0.2 V, where the NMOS StrongARM makes no decision at any corner.
+     - high
+     - None needed in the latch: the preamp's PMOS diode loads hold 0.38 to 0.48 V over the
+       corners, above the lowest usable input of 0.30 to 0.41 V.
+       doc/notes/latch-low-common-mode.md gives the figures.
+     - benches/gain.sp prints output_cm; the delay and function rows at every corner.

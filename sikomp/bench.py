@@ -138,11 +138,13 @@ WAVES = ["v(out)", "v(done)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v
 LOGIC_CELLS = ROOT / "build/rtl/sikomp_cal_cells.spice"
 
 
-def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells=False):
+def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells=False, max_step="100p"):
     """The comparator with the calibration logic in the loop, from reset, on a PWL differential input.
 
     The logic runs through d_cosim, or as the kit's standard cells in transistors with cells=True.
-    Returns the log's figures and a dict of waveforms on one time axis."""
+    max_step bounds the time step: a decision a fraction of a millivolt from the trip point needs 20 ps,
+    because 100 ps moves trip points by up to 0.3 mV (doc/notes/time-step.md).
+    Returns the log's figures and a dict of waveforms on one time axis, resampled every 100 ps."""
     import numpy as np
     from sikomp import sequence
 
@@ -155,11 +157,11 @@ def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells
             raise RuntimeError(f"{LOGIC_CELLS} is missing: run make logic-cells")
         body = f".include {LOGIC_CELLS}\n" + body
     wave_file = f"{name}_waves.txt"
-    control = [".control", f"save {' '.join(WAVES)} i(vdd)", f"tran 0.1n {stop_s:.6g}"]
+    control = [".control", f"save {' '.join(WAVES)} i(vdd)", f"tran 0.1n {stop_s:.6g} 0 {max_step}"]
     if average_from_s is not None:
         control.append(f"meas tran idd_avg_a avg i(vdd) from={average_from_s:.6g} to={stop_s:.6g}")
         control += ["let idd_ua = -idd_avg_a * 1e6", 'echo "idd_ua = $&idd_ua"']
-    control += [f"wrdata {wave_file} {' '.join(WAVES)}", ".endc"]
+    control += [f"linearize {' '.join(WAVES)}", f"wrdata {wave_file} {' '.join(WAVES)}", ".endc"]
     log = run(setup, deck(setup, title, body + "\n".join(control) + "\n", logic=not cells), name)
     data = np.loadtxt(setup.folder / wave_file, ndmin=2)
     if data.shape[1] != 2 * len(WAVES):

@@ -12,7 +12,7 @@ from design import netlist, size  # noqa: E402
 CASES = ROOT / "tests/cases"
 SIZES = ROOT / "build/sizes.json"
 CIRCUITS = ROOT / "circuits"
-BLOCKS = ("bias", "preamp", "trimdac", "latch", "srlatch")
+BLOCKS = ("bias", "preamp", "trimunit", "trimhalf", "trimdac", "latch", "srlatch")
 
 
 # Netlist parser
@@ -44,8 +44,33 @@ def test_bad_length_raises(text):
         netlist.length(text, "case")
 
 
+def test_subcircuit_calls():
+    devices, calls = netlist.read_file(CASES / "netlist_calls.spice")
+    assert sorted(devices) == ["cell", "row"]
+    assert sorted(devices["row"]) == ["XMBLEED"] and devices["row"]["XMBLEED"]["m"] == 4
+    assert sorted(devices["cell"]) == ["XMSWN", "XMSWP", "XMUNIT"]
+    assert calls["row"] == {"XU0": "cell", "XU1": "cell", "XLATCH": "latch"}
+    assert calls["cell"] == {}
+
+
+def test_call_of_unknown_subcircuit_raises():
+    # latch is known only through circuits/
+    text = (CASES / "netlist_calls.spice").read_text()
+    with pytest.raises(netlist.NetlistError):
+        netlist.parse(text, "case")
+    assert "row" in netlist.parse(text, "case", subcircuits=["LATCH"])
+
+
+def test_subcircuits_of_a_folder(tmp_path):
+    (tmp_path / "one.spice").write_text(".subckt First a\n.ends\n.SUBCKT second a b\n.ends\n")
+    (tmp_path / "notes.txt").write_text(".subckt third a\n.ends\n")
+    assert netlist.circuit_subcircuits(tmp_path) == {"first", "second"}
+    assert netlist.circuit_subcircuits(tmp_path / "absent") == set()
+
+
 @pytest.mark.parametrize("case", ["bad_number", "bad_nodes", "bad_multiplier", "no_length", "unclosed", "outside",
-                                  "expression", "repeated"])
+                                  "expression", "repeated", "unknown_model", "unknown_sized", "call_sized",
+                                  "call_repeated", "call_self"])
 def test_garbled_netlist_raises(case):
     with pytest.raises(netlist.NetlistError):
         netlist.parse_file(CASES / f"netlist_{case}.spice")
@@ -77,6 +102,14 @@ def test_differences_both_orders():
 def test_differences_missing_device_either_side():
     assert netlist.differences({"XM1": sized(1.0), "XM2": sized(1.0)}, {"XM1": sized(1.0)})
     assert netlist.differences({"XM1": sized(1.0)}, {"XM1": sized(1.0), "XM2": sized(1.0)})
+
+
+def test_call_differences():
+    calls = {"XU0": "trimunit", "XUH": "trimhalf"}
+    assert netlist.call_differences(calls, {"XU0": "trimunit", "XUH": "trimhalf"}) == []
+    assert netlist.call_differences(calls, {"XU0": "trimunit"})
+    assert netlist.call_differences({"XU0": "trimunit"}, calls)
+    assert netlist.call_differences(calls, {"XU0": "trimhalf", "XUH": "trimunit"})
 
 
 # Sizing helpers
@@ -166,21 +199,72 @@ def test_missing_targets_raise(tmp_path):
 
 # Netlists against the sizes
 
-def circuit_blocks():
-    files = sorted(CIRCUITS.glob("*.spice"))
-    found = {}
-    for path in files:
-        for name, devices in netlist.parse_file(path).items():
-            found[name] = devices
-    return found
+def circuit_netlists():
+    devices, calls = {}, {}
+    for path in sorted(CIRCUITS.glob("*.spice")):
+        found, called = netlist.read_file(path)
+        for name in found:
+            assert name not in devices, f"subcircuit {name} is defined twice in circuits/"
+        devices.update(found)
+        calls.update(called)
+    assert devices, f"no subcircuits in {CIRCUITS}"
+    return devices, calls
+
+
+def sizes():
+    assert SIZES.is_file(), f"{SIZES} is missing, run make size"
+    return json.loads(SIZES.read_text())
+
+
+def block_of(found, block):
+    subckts = {name: devices for name, devices in found.items() if name == block or name.endswith("_" + block)}
+    assert len(subckts) == 1, f"expected one subcircuit {block}, found {sorted(subckts)}"
+    return next(iter(subckts.values()))
+
+
+def test_every_sized_block_is_compared():
+    assert sorted(sizes()["blocks"]) == sorted(BLOCKS)
 
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_netlist_matches_sizes(block):
-    assert SIZES.is_file(), f"{SIZES} is missing, run make size"
-    expected = json.loads(SIZES.read_text())["blocks"][block]
-    subckts = {name: devices for name, devices in circuit_blocks().items()
-               if name == block or name.endswith("_" + block)}
-    assert len(subckts) == 1, f"expected one subcircuit {block} in circuits/, found {sorted(subckts)}"
-    problems = netlist.differences(expected, next(iter(subckts.values())))
+    expected = sizes()["blocks"][block]
+    problems = netlist.differences(expected, block_of(circuit_netlists()[0], block))
     assert not problems, "\n".join(problems)
+
+
+def test_calls_match_sizes():
+    expected = sizes()["instances"]
+    assert expected, "the sizes list no subcircuit calls"
+    calls = circuit_netlists()[1]
+    for block, cells in expected.items():
+        problems = netlist.call_differences(cells, block_of(calls, block))
+        assert not problems, f"{block}: " + "\n".join(problems)
+
+
+# A circuit that drifts from the script must fail the comparison
+
+def altered_trimdac(old, new):
+    text = (CIRCUITS / "trimdac.spice").read_text()
+    assert text.count(old) == 1, f"{old!r} is not exactly once in trimdac.spice"
+    return netlist.read(text.replace(old, new), "altered trimdac.spice", netlist.circuit_subcircuits())
+
+
+@pytest.mark.parametrize("block, old, new, device", [
+    ("trimunit", "XMUNIT unit nbias vss vss sg13_lv_nmos w=1.02u", "XMUNIT unit nbias vss vss sg13_lv_nmos w=1.2u",
+     "XMUNIT"),
+    ("trimhalf", "XMHALF unit nbias vss vss sg13_lv_nmos w=0.51u l=8u",
+     "XMHALF unit nbias vss vss sg13_lv_nmos w=0.51u l=4u", "XMHALF"),
+    ("trimdac", "ng=1 m=29\nXMBLEEDN", "ng=1 m=28\nXMBLEEDN", "XMBLEEDP"),
+])
+def test_changed_size_fails(block, old, new, device):
+    expected = sizes()["blocks"][block]
+    devices, _ = altered_trimdac(old, new)
+    problems = netlist.differences(expected, devices[block])
+    assert problems and all(problem.startswith(device + ":") for problem in problems)
+
+
+def test_dropped_unit_fails():
+    expected = sizes()["instances"]["trimdac"]
+    _, calls = altered_trimdac("XU5_31 outp outn nbias trim5_d trim5_b vss trimunit\n", "")
+    assert netlist.call_differences(expected, calls["trimdac"]) == ["XU5_31: in the sizes, not in the netlist"]

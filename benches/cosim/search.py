@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -20,6 +21,8 @@ CAL_RISE_NS = 1500.0
 CAL_FALL_NS = 1600.0
 OFFSET_STEP_NS = 1400.0
 STOP_NS = 2900.0
+OPTIONS = "method=gear reltol=1e-4"
+MAX_STEP_NS = 1.0
 COSIM = ROOT / "benches/cosim/sikomp_cal_logic.spice"
 CELLS = ROOT / "build/rtl/sikomp_cal_cells.spice"
 
@@ -59,7 +62,7 @@ def logic_text(cells):
     return COSIM.read_text().replace("$ROOT/", f"{ROOT}/")
 
 
-def deck(first_mv, second_mv, step_mv, cells, corner):
+def deck(first_mv, second_mv, step_mv, cells, corner, options=OPTIONS, max_step_ns=MAX_STEP_NS):
     name = "sikomp_cal_cells" if cells else "sikomp_cal_logic"
     header = spice.header(corner) if cells else f".param vdd={corner.vdd:g}\n"
     vdd = corner.vdd
@@ -96,11 +99,11 @@ ctrim0 trim0 0 5f
 chalf half 0 5f
 cdone done 0 5f
 
-.option method=gear reltol=1e-4
+.option {options}
 .control
 set num_threads=1
 save v(done) v(code) v(half) v(cal) v(rst_n) vdd#branch
-tran 20p {STOP_NS * ns:g}
+tran 100p {STOP_NS * ns:g} 0 {max_step_ns * ns:g}
 meas tran t_done_first when v(done)={vdd / 2:g} rise=1
 meas tran t_done_fall when v(done)={vdd / 2:g} fall=1
 meas tran t_done_second when v(done)={vdd / 2:g} rise=2
@@ -150,8 +153,9 @@ def main(argv=None):
         print(f"cycles_{label} = {count}")
     failures += fall_edges > 3
     print(f"done_fall_edges = {fall_edges}")
-    if "idd_avg" in found:
-        print(f"idd_ua = {-found['idd_avg'] * 1e6:.3f}")
+    supply = re.search(r"^idd_avg\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if args.cells and supply:
+        print(f"idd_ua = {-float(supply.group(1)) * 1e6:.2f}")
     print(f"spice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.1f}")
     print(f"failures = {failures}")
     return 1 if failures else 0

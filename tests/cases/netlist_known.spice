@@ -11,7 +11,6 @@ R1 out 0 10k
 * bias units
 XMUNIT out bias vss vss sg13_lv_nmos w=0.68u l=2u
 XMBIG out bias vss vss SG13_LV_NMOS W=680n L=2000n NG=2 M=32
-XSUB out bias vss other_cell
 .ends
 
 XTOP a b c d e pair

@@ -15,3 +15,11 @@ Both are cleared when a search starts and set when it ends, so Yosys merges them
 ## Bench counted a done edge twice
 
 The handshake check read the count of done edges in the same time step as done rose, before the counting process had run, and so reported two searches for one. The bench now waits 1 ns after done rises before it goes on.
+
+## Cell netlist transient took over a second per nanosecond
+
+With `tran 20p`, ngspice also takes 20 ps as its largest step, so the 1200 transistors of the cell netlist were solved about 1000 times per clock period (262 CPU seconds for 200 ns at typical). The transient now runs with a 100 ps print step and a 1 ns largest step, and the time-step control still resolves every clock edge.
+
+## Timestep too small at clk in the cell netlist
+
+With `method=gear` alone, the cell netlist stopped with "timestep too small" at node clk on a rising clock edge (at 2.33 us, during the second search). With `method=gear reltol=1e-4` and a 1 ns largest step it runs through both searches. The same run with a 2 ns largest step stopped the same way at 1.99 us, so we keep 1 ns.

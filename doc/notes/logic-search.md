@@ -50,3 +50,5 @@ The Icarus reset test (`tb/sikomp_cal_reset_tb.sv`) holds rst_n low with the clo
 `rtl/synth_cells.py` maps the RTL onto the sg13g2 cells with Yosys and the typical Liberty, and writes `build/rtl/sikomp_cal_cells.spice` with the kit's transistor-level cells (subcircuit `sikomp_cal_cells`, same ports as `sikomp_cal_logic`). Yosys merges half and done into one flop, so the netlister drives half from done through a buffer.
 
 `python3 benches/cosim/search.py [--cells]` runs either one against a behavioural comparator (offset -10.3 mV, then 17.9 mV before a cal pulse, 1.2 mV per code) and checks both final codes (40 and 16) and the cycle counts.
+
+With the cell netlist at typical (`python3 benches/cosim/search.py --cells`), both searches end on the right codes in 57 cycles, and the logic draws 30.8 uA on average from cal rising to the end of the second search. The 2.9 us transient takes about 750 CPU seconds, so it is not a CI bench.

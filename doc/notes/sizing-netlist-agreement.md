@@ -1,6 +1,6 @@
 # Sizing script and circuits
 
-The sizing script (design/size.py) prints every device of bias, preamp, trimdac, latch and srlatch, and the sizing test compares its output with the circuits device by device. Bias, preamp and trim DAC are sized from the gm/ID tables and the targets in design/targets.toml. The latch and SR latch are sized by transient simulation of the latch itself, so their sizes are typed into the targets as given, and the script only checks them against the process minima and looks up the regeneration time constant of the cross-coupled pair in the delay table.
+The sizing script (design/size.py) prints every device of bias, preamp, trimunit, trimhalf, trimdac, latch and srlatch, and the sizing test compares its output with the circuits device by device. Bias, preamp and trim DAC are sized from the gm/ID tables and the targets in design/targets.toml. The latch and SR latch are sized by transient simulation of the latch itself, so their sizes are typed into the targets as given, and the script only checks them against the process minima and looks up the regeneration time constant of the cross-coupled pair in the delay table.
 
 ## Failure
 

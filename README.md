@@ -1,0 +1,70 @@
+# Sikomp
+
+Sikomp is a clocked comparator for the analog-comparator peripheral of a microcontroller on IHP SG13G2. It runs from 1.2 V (1.08 to 1.32 V) at a 50 MHz clock, over -40 to 85 C and an input common mode of 0.15 to 0.35 V, and trims its own input offset with a 6-bit current DAC and a successive-approximation search in SystemVerilog.
+
+The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diode-connected sg13_lv_pmos loads each have their bulk tied to their own source, and the loads run at the pair's current density, so the pair's Vsd equals the input common mode and the gain is set by a current ratio of like parts. An NMOS StrongARM latch decides on the clock's rising edge and a NAND SR latch holds the decision.
+
+```
+            +-------------------- pbias ------------------+
+  IREF ---> | bias |--- nbias ---+                          |
+            +------+             v                          v
+  INP --1k-->  +----------+  outp/outn  +-----------+  sn/rn  +-----------+
+  INN --1k-->  |  preamp  |------------>| StrongARM |-------->| NAND SR   |---> OUT
+               | PMOS only|<--+         |   latch   |         |  latch    |
+               +----------+   |         +-----------+         +-----------+
+                          +---------+        ^ CLK                  |
+                          | trim DAC|<-- trim[5:0], half            v
+                          +---------+        calibration logic <----+  (DONE)
+                                             ^ CLK  RST_N  CAL
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with estimated wire loads), none yet from a model or an extracted layout. They come from one `signoff run signoff/sikomp.toml` (see doc/notes/ci-time.md for its date and times); the corner names are those of signoff/sikomp.limits.toml. Rows marked pending stand in signoff/pending with their reason.
+
+RESULTS_TABLE
+
+## Using it
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | input | comparator inputs, 0.15 to 0.35 V common mode |
+| CLK | input | 50 MHz; the latch decides on the rising edge and precharges while CLK is low |
+| IREF | input | 5 uA drawn out of the pin by the user (it is the gate of the PMOS bias mirror) |
+| RST_N | input | asynchronous reset, active low; a calibration starts when it is released |
+| CAL | input | a rising edge starts a calibration |
+| OUT | output | decision of the last rising clock edge, held by the SR latch |
+| DONE | output | high once the trim code is final |
+| TRIM[5:0] | output | the trim code, for read-back |
+
+OUT is high when INP is above INN plus the residual offset. A decision taken at a rising edge is stable within the decision delay and is read at the next rising edge.
+
+During calibration both inputs must be tied to the same node (the microcontroller's input multiplexer does this outside the IP). The search takes at most 64 clock cycles from the release of RST_N or the rising edge of CAL. For a calibration on request, hold CAL high until DONE falls (within three rising clock edges), and keep the inputs shorted until DONE rises again.
+
+## Commands
+
+The project needs the tools on the machine (ngspice 45, Verilator, Icarus Verilog, Yosys, the IHP kit under $PDK_ROOT) and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the whole comparator at transistor level with the calibration logic in the loop (d_cosim with Verilator) and prints correct_pct, the final trim code, the cycles and the supply current; `make sim CORNER=slow TEMP=85 VDD=1.08 VCM=0.15 SEED=3` picks a process, temperature, supply, common mode and mismatch seed |
+| `make check` | builds everything from source, runs the tests (pytest) and `signoff run` on each configuration in signoff/ |
+| `make tables` | sweeps sg13_lv_pmos and sg13_lv_nmos and writes the gm/ID and delay tables under build/tables/ |
+| `make size` | prints every device's size from the tables and design/targets.toml; tests/test_sizing.py holds the circuits to it |
+| `make vcm-sweep` | records the preamp gain from 0.10 to 0.40 V common mode at slow_hot in doc/vcm-sweep.md |
+
+`make layout` and `make model` are not built yet (signoff/pending). On a fresh machine, `pip install -r requirements.txt` (numpy, scipy, pytest, gdstk, matplotlib) and then `make sim` and `make check` are all the set-up; .ci/run does exactly this.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit per block, and sikomp.spice, the top that wires them |
+| rtl/, tb/ | the calibration logic, its cosim wrapper and cell netlist script, its self-checking bench and its reset test |
+| benches/ | the ngspice decks and the bench commands that signoff runs |
+| sikomp/ | the Python shared by the benches: model header, fixture, trip search, noise integration |
+| design/ | device tables and the sizing script |
+| signoff/ | the configuration, the locked limits copy and the pending list |
+| doc/ | the design review table, design notes and recorded sweeps |
+| tests/ | pytest, with tests/cases (our own inputs) and tests/fixtures (files from elsewhere) |
