@@ -1,39 +1,39 @@
-"""Calibration from reset with the logic in the loop, then the residual offset from a slow ramp each way."""
+"""Calibration from reset with the logic in the loop, then the residual offset at the code it found.
+
+The residual is a trip search with the trim code and half unit held by sources on the same netlist,
+so it sees the same mismatch sample as the calibration run."""
 
 import sys
 
-from sikomp import bench, measure, sequence
+from sikomp import bench, measure, sequence, trip
 
-RAMP_V = 3e-3
-RAMP_CYCLES = 120
+SEARCH_V = 5e-3
+STEPS = 12
+CALIBRATION_EDGES = 66
 
 
 def main():
     setup = bench.setup_from_environment()
-    points = sequence.ramps(RAMP_V, RAMP_CYCLES)
-    stop = sequence.stop_time(2 * RAMP_CYCLES)
-    _, waves = bench.whole_circuit(setup, "calibration and residual offset", points, stop, "calibration",
-                                  max_step="20p")
+    stop = sequence.edge(CALIBRATION_EDGES)
+    _, waves = bench.whole_circuit(setup, "calibration from reset", [(0.0, 0.0)], stop, "calibration",
+                                   max_step="50p")
     t, vdd = waves["time"], setup.vdd
-
     done_at = sequence.rising_time(t, waves["done"], vdd / 2, sequence.RESET_RELEASE_S)
     if done_at is None:
         raise SystemExit("calibration: done never rose")
-    cycles = measure.cycles(sequence.RESET_RELEASE_S, done_at, sequence.PERIOD_S)
-    final = [sequence.sample(t, waves[f"trim{bit}"], sequence.edge(sequence.STIMULUS_EDGE))[0] for bit in range(5, -1, -1)]
-    half = sequence.sample(t, waves["half"], sequence.edge(sequence.STIMULUS_EDGE))[0] > vdd / 2
+    read_at = stop - 1e-9
+    code = sequence.code([sequence.sample(t, waves[f"trim{bit}"], read_at)[0] for bit in range(5, -1, -1)], vdd)
+    half = int(sequence.sample(t, waves["half"], read_at)[0] > vdd / 2)
+    print(f"trim_code = {code}")
+    print(f"half_state = {half}")
+    print(f"cycles = {measure.cycles(sequence.RESET_RELEASE_S, done_at, sequence.PERIOD_S)}")
 
-    levels = sequence.decisions(t, waves["out"], vdd, sequence.STIMULUS_EDGE + 1, 2 * RAMP_CYCLES)
-    up, down = sequence.ramp_trip(levels, RAMP_V, RAMP_CYCLES)
-    print(f"trim_code = {sequence.code(final, vdd)}")
-    print(f"half_state = {int(half)}")
-    print(f"cycles = {cycles}")
-    if up is None or down is None:
-        print(f"# the decisions did not flip inside +-{RAMP_V * 1e3:g} mV, so the residual is at least that")
-        print(f"residual_mv = {RAMP_V * 1e3:.4f}")
-        return 0
-    print(f"hysteresis_mv = {(up - down) * 1e3:.4f}")
-    print(f"residual_mv = {(up + down) / 2 * 1e3:.4f}")
+    body = ".param vid=0\n" + bench.fixture(trim_code=code, half=half)
+    body += ".control\n" + trip.control(-SEARCH_V, SEARCH_V, STEPS, vdd, max_step="20p") + ".endc\n"
+    residual, at_end = trip.parse(bench.run(setup, bench.deck(setup, "residual offset", body), "residual"))
+    if at_end:
+        print(f"# the trip point lies at an end of the +-{SEARCH_V * 1e3:g} mV search, so the residual is at least that")
+    print(f"residual_mv = {residual * 1e3:.4f}")
     return 0
 
 

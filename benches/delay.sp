@@ -7,6 +7,8 @@ Sikomp decision delay at 5 mV overdrive, from the clock pin to OUT, both directi
 * supply, reference and inputs
 Vdd vdd 0 {vdd}
 Iref irefsrc 0 5u
+* output capacitance of the reference source
+Ciref irefsrc 0 1p
 Riref iref irefsrc 1k
 Vcm cm 0 {vcm}
 Vvid vid 0 pwl(0 -5m 11n -5m 11.1n 5m 51n 5m 51.1n -5m)

@@ -7,6 +7,8 @@ Sikomp input-referred noise estimate: preamp output noise over the gain at 1 kHz
 * supply, reference and inputs
 Vdd vdd 0 {vdd}
 Iref irefsrc 0 5u
+* output capacitance of the reference source
+Ciref irefsrc 0 1p
 Riref iref irefsrc 1k
 Vcm cm 0 {vcm}
 Vvid vid 0 dc 0 ac 1

@@ -36,7 +36,7 @@ def text():
         ".ends trimhalf",
         "",
         ".subckt trimdac vdd vss outp outn nbias trim5 trim4 trim3 trim2 trim1 trim0 half",
-        f"* bleed: {BLEED_UNITS} units a side, which leaves each load 4.75 uA and centres the gain",
+        f"* bleed: {BLEED_UNITS} units a side, which leaves each load about 4.8 uA at mid code and centres the gain",
         f"XMBLEEDP outp nbias vss vss sg13_lv_nmos w={UNIT_W} l={UNIT_L} ng=1 m={BLEED_UNITS}",
         f"XMBLEEDN outn nbias vss vss sg13_lv_nmos w={UNIT_W} l={UNIT_L} ng=1 m={BLEED_UNITS}",
         "",

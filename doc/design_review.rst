@@ -77,3 +77,11 @@ the test or run that covers the case today, or the part that will.
        corners, above the lowest usable input of 0.30 to 0.41 V.
        doc/notes/latch-low-common-mode.md gives the figures.
      - benches/gain.sp prints output_cm; the delay and function rows at every corner.
+   * - Found in the function bench: at slow_cold a +5 mV input right after -100 mV is decided
+       wrong, because the bleed and DAC sinks pull the starved output to ground and it takes
+       about 25 ns to recover.
+     - high
+     - Open. An output clamp biased from a replica of the load is the planned fix, and it
+       changes the architecture, so it gets its own review first
+       (doc/notes/preamp-overdrive-recovery.md).
+     - function_corners at slow_cold, listed in signoff/pending.

@@ -111,7 +111,7 @@ def fixture(inputs=None, clock=True, trim_code=None, half=0):
     trim_code None leaves trim5..trim0 and half to the logic; a number drives them from sources."""
     edge = f"{EDGE_PS}p"
     high_ns = CLOCK_NS / 2 - EDGE_PS / 1000
-    lines = ["Vdd vdd 0 {vdd}", "Iref irefsrc 0 5u", "Riref iref irefsrc 1k"]
+    lines = ["Vdd vdd 0 {vdd}", "Iref irefsrc 0 5u", "Ciref irefsrc 0 1p", "Riref iref irefsrc 1k"]
     lines += inputs or dc_inputs()
     lines += ["Rinp inp srcp 1k", "Rinn inn srcn 1k"]
     if clock:

@@ -30,14 +30,6 @@ def held_values(values):
     return points
 
 
-def ramps(range_v, cycles):
-    """PWL points: zero through calibration, then a ramp from -range to +range and back, each over `cycles`."""
-    start = edge(STIMULUS_EDGE) + INPUT_LAG_S
-    span = cycles * PERIOD_S
-    return [(0.0, 0.0), (start, 0.0), (start + 50e-12, -range_v), (start + span, range_v),
-            (start + 2 * span, -range_v)]
-
-
 def stop_time(cycles_after_stimulus):
     return edge(STIMULUS_EDGE + cycles_after_stimulus) + SAMPLE_LAG_S + 1e-9
 
@@ -80,28 +72,6 @@ def code(levels, vdd):
     if any(abs(v - vdd / 2) < 0.3 * vdd for v in levels):
         raise ValueError("a trim bit is between levels")
     return sum(1 << (len(bits) - 1 - i) for i, bit in enumerate(bits) if bit)
-
-
-def ramp_trip(levels, range_v, cycles):
-    """Trip points of the up and the down ramp from the decisions at each edge of the ramps.
-
-    Decision k of the up ramp sees -range + 2 range (k + 1) / cycles; the trip is placed half a
-    step before the first decision on the new side. Returns (up, down), None where it never flipped."""
-    levels = list(levels)
-    if len(levels) != 2 * cycles:
-        raise ValueError(f"expected {2 * cycles} decisions, got {len(levels)}")
-    step = 2 * range_v / cycles
-
-    def first_flip(part, want, start, sign):
-        for k, level in enumerate(part):
-            if level == want:
-                # a flip at the first decision says only that the trip lies beyond the ramp's start
-                return None if k == 0 else start + sign * (step * (k + 1) - step / 2)
-        return None
-
-    up = first_flip(levels[:cycles], True, -range_v, 1)
-    down = first_flip(levels[cycles:], False, range_v, -1)
-    return up, down
 
 
 def correct(levels, values):

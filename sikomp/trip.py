@@ -7,10 +7,11 @@ SAMPLE_NS = 28
 STOP_NS = 30
 
 
-def control(low_v, high_v, steps, vdd, parameter="vid", prefix="trip"):
+def control(low_v, high_v, steps, vdd, parameter="vid", prefix="trip", max_step="100p"):
     """ngspice control lines that bisect `parameter` between low_v and high_v, printing PREFIX_v at the end.
 
-    A decision high means the comparator read the input as above its trip point, so the trip lies below."""
+    A decision high means the comparator read the input as above its trip point, so the trip lies below.
+    A trip point good to 0.1 mV needs a max_step of 20 ps (doc/notes/time-step.md)."""
     if not low_v < high_v or steps < 1:
         raise ValueError("bisection needs low < high and at least one step")
     return f"""set {prefix}_lo = {low_v:.9g}
@@ -20,7 +21,7 @@ repeat {int(steps)}
   set {prefix}_midv = "$&{prefix}_mid"
   alterparam {parameter} = ${prefix}_midv
   reset
-  tran 0.1n {STOP_NS}n
+  tran 0.1n {STOP_NS}n 0 {max_step}
   meas tran {prefix}_q find v(out) at={SAMPLE_NS}n
   if {prefix}_q > {vdd / 2:.6g}
     set {prefix}_hi = "${prefix}_midv"

@@ -53,29 +53,6 @@ def test_code_reads_msb_first():
         sequence.code([0.6, 0, 0, 0, 0, 0], vdd)
 
 
-def test_ramp_trip_finds_a_known_offset_both_ways():
-    cycles, span = 120, 3e-3
-    step = 2 * span / cycles
-    trip = 0.73e-3
-    up_inputs = [-span + step * (k + 1) for k in range(cycles)]
-    down_inputs = [span - step * (k + 1) for k in range(cycles)]
-    levels = [v > trip for v in up_inputs] + [v > trip for v in down_inputs]
-    up, down = sequence.ramp_trip(levels, span, cycles)
-    assert up == pytest.approx(trip, abs=step / 2 + 1e-9)
-    assert down == pytest.approx(trip, abs=step / 2 + 1e-9)
-    negative = [v > -trip for v in up_inputs] + [v > -trip for v in down_inputs]
-    up, down = sequence.ramp_trip(negative, span, cycles)
-    assert (up + down) / 2 == pytest.approx(-trip, abs=step)
-
-
-def test_ramp_trip_reports_no_flip_and_refuses_a_short_record():
-    cycles = 10
-    assert sequence.ramp_trip([False] * 20, 1e-3, cycles) == (None, None)
-    assert sequence.ramp_trip([True] * 20, 1e-3, cycles) == (None, None)
-    with pytest.raises(ValueError):
-        sequence.ramp_trip([True] * 19, 1e-3, cycles)
-
-
 def test_decisions_refuse_an_output_between_levels():
     t = np.linspace(0, 200e-9, 2001)
     with pytest.raises(ValueError):
