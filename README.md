@@ -20,9 +20,27 @@ The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diod
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads), none yet from a model or an extracted layout. They come from one `signoff run signoff/sikomp.toml` (see doc/notes/ci-time.md for its date and times); the corner names are those of signoff/sikomp.limits.toml. Rows marked pending stand in signoff/pending with their reason.
+Every figure below is from the schematic (transistors with estimated wire loads), none yet from a model or an extracted layout. They come from the `signoff run signoff/sikomp.toml` of one run of .ci/run on 2026-12-25 (doc/notes/ci-time.md has the time of each bench). The corner names are those of signoff/sikomp.limits.toml, and every row with a common mode was run at 0.15 and 0.35 V. Rows marked pending stand in signoff/pending with their reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst result | Where | Status |
+|---|---|---|---|---|
+| Correct decisions after calibration, typical (function_typical) | 100 % | 100 % | typical | met |
+| Correct decisions after calibration, every corner (function_corners) | 100 % | 95 % | slow_cold | missed, pending |
+| Offset before trim (offset_untrimmed) | within +-25 mV | -2.90 mV | slow_hot, Vcm 0.15 V, sample 12 of 20 | met |
+| Trim reach, smaller direction (trim_range) | at least 25 mV | 34.55 mV | fast_cold, Vcm 0.35 V, sample 3 of 20 | met |
+| Residual offset after calibration (residual_offset) | within +-1.5 mV | -0.53 mV | fast_cold, Vcm 0.35 V, sample 2 of 2 | met |
+| Calibration cycles (calibration_cycles) | at most 64 | 57 | every corner and sample | met |
+| Model against transistors (model_agreement) | at most 0.8 mV | not measured | | pending, no model yet |
+| Decision delay at 5 mV, slow corner (decision_delay) | at most 4 ns | 0.99 ns | slow_hot, Vcm 0.35 V | met |
+| Decision delay at 5 mV, typical (stretch) | at most 2 ns | 0.75 ns | typical, Vcm 0.25 V | met |
+| Preamp gain (preamp_gain) | 10 to 14 dB | 11.13 to 12.85 dB | 11.13 dB at slow_hot, Vcm 0.15 V | met |
+| Input-referred noise, estimate from .noise (input_noise) | at most 400 uV | 214 uV | slow_hot, Vcm 0.15 V | met |
+| Supply current at 50 MHz, logic in transistors (supply_current) | at most 200 uA | 82.4 uA | typical | met |
+| Offset drift over temperature (stretch) | at most 1 mV | not measured | | no bench yet |
+| Logic bench failures, Icarus unknown outputs | 0, 0 | 0, 0 | RTL | met |
+| Flow violations and slack at slow and fast corners | 0, >= 0 ns | not measured | | pending, no flow yet |
+
+The gain per corner, at Vcm 0.15 and 0.35 V, is 11.38 and 12.42 dB at typical, 11.59 and 12.85 dB at slow_cold, 11.13 and 12.39 dB at slow_hot, and 11.45 and 12.44 dB at fast_cold. The supply figure averages the first 20 cycles of a search from reset, where the logic toggles most (benches/supply.py). It splits into about 52 uA for the analog blocks (function bench) and about 30 uA for the logic as sg13g2 cells.
 
 ## Using it
 
