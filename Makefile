@@ -12,11 +12,18 @@ export PYTHONPATH := $(CURDIR)
 COSIM_SO := build/cosim/sikomp_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size cosim logic-cells sim vcm-sweep check test signoff clean
+.PHONY: all deps tables size cosim logic-cells sim vcm-sweep check test signoff clean
 
 all: size cosim logic-cells
 
-tables:
+# Python packages, installed once per requirements.txt
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+tables: deps
 	$(PYTHON) design/tables.py
 
 size: tables
@@ -35,11 +42,11 @@ build/rtl/sikomp_cal_cells.spice: rtl/sikomp_cal.sv rtl/synth_cells.py
 
 SIM_ARGS = --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --vcm $(VCM) --seed $(SEED)
 
-sim: cosim logic-cells
+sim: deps cosim logic-cells
 	$(PYTHON) -m benches.function $(SIM_ARGS)
 	$(PYTHON) -m benches.supply $(SIM_ARGS)
 
-vcm-sweep:
+vcm-sweep: deps
 	$(PYTHON) -m benches.vcm_sweep --corner slow_hot > doc/vcm-sweep.md
 	cat doc/vcm-sweep.md
 

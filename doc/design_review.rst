@@ -22,7 +22,7 @@ the test or run that covers the case today, or the part that will.
        then equals Vcm.
      - preamp_gain and input_noise rows at Vcm 0.15 and 0.35 V at every corner; benches/gain.sp
        prints each pair device's Vsd minus Vdsat; ``make vcm-sweep`` records 0.10 to 0.40 V at
-       slow_hot in doc/vcm-sweep.md. The sweep shows 1.5 dB from 0.15 V up, more than the 1 dB
+       slow_hot in doc/vcm-sweep.md. The sweep shows 1.43 dB from 0.15 V up, more than the 1 dB
        aimed at, with the row met (doc/notes/preamp-gain-vcm.md).
    * - The gain moves three times faster than an error of the sink-to-tail ratio; at
        slow_cold, 1.08 V and Vcm 0.35 V the tail runs a few percent low.

@@ -1,10 +1,8 @@
 * latch and SR latch decision, delay, supply and kickback
-* Run with the corner header of sikomp.spice's header() placed after this title line, in a folder that holds circuits/.
+* Run with: python3 -m benches.dev.run benches/dev/latch_decision.sp --corner NAME [name=value ...]
 
 .param vcm=0.35 vdiff=20m rsource=1k csource=0
 .option method=gear reltol=1e-4
-.include circuits/latch.spice
-.include circuits/srlatch.spice
 
 * supplies
 Vsupply vdd 0 {vdd}

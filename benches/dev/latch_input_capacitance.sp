@@ -1,9 +1,7 @@
 * latch input capacitance seen by the preamp, in precharge and once decided
-* Run with the corner header of sikomp.spice's header() placed after this title line, in a folder that holds circuits/.
+* Run with: python3 -m benches.dev.run benches/dev/latch_input_capacitance.sp --corner NAME [name=value ...]
 
 .param vcm=0.35 clock=0
-.include circuits/latch.spice
-.include circuits/srlatch.spice
 
 Vsupply vdd 0 {vdd}
 Vclock clk 0 {clock}

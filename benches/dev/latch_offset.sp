@@ -1,10 +1,8 @@
 * latch decision at one static differential input, for an offset search
-* Run with the corner header of sikomp.spice's header() placed after this title line, in a folder that holds circuits/.
+* Run with: python3 -m benches.dev.run benches/dev/latch_offset.sp --corner NAME [name=value ...]
 
 .param vcm=0.35 vin=0 held=0
 .option method=gear reltol=1e-4
-.include circuits/latch.spice
-.include circuits/srlatch.spice
 
 * supplies
 Vsupply vdd 0 {vdd}

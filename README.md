@@ -72,7 +72,7 @@ The project needs the tools on the machine (ngspice 45, Verilator, Icarus Verilo
 | `make size` | prints every device's size from the tables and design/targets.toml; tests/test_sizing.py holds the circuits to it |
 | `make vcm-sweep` | records the preamp gain from 0.10 to 0.40 V common mode at slow_hot in doc/vcm-sweep.md |
 
-`make layout` and `make model` are not built yet (signoff/pending). On a fresh machine, `pip install -r requirements.txt` (numpy, scipy, pytest, gdstk, matplotlib) and then `make sim` and `make check` are all the set-up; .ci/run does exactly this.
+`make layout` and `make model` are not built yet (signoff/pending). On a fresh machine `make sim` and `make check` are all the set-up: both install the Python packages of requirements.txt (numpy, scipy, pytest, gdstk, matplotlib) first. .ci/run installs them too and then calls `make check`.
 
 ## Layout of the project
 
@@ -80,7 +80,7 @@ The project needs the tools on the machine (ngspice 45, Verilator, Icarus Verilo
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and sikomp.spice, the top that wires them |
 | rtl/, tb/ | the calibration logic, its cosim wrapper and cell netlist script, its self-checking bench and its reset test |
-| benches/ | the ngspice decks and the bench commands that signoff runs |
+| benches/ | the ngspice decks and the bench commands that signoff runs, and the latch's design decks in benches/dev/ |
 | sikomp/ | the Python shared by the benches: model header, fixture, trip search, noise integration |
 | design/ | device tables and the sizing script |
 | signoff/ | the configuration, the locked limits copy and the pending list |

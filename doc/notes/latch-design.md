@@ -27,7 +27,7 @@ The pair uses L of 0.5 um because the long-channel sg13_lv_nmos threshold is far
 
 ## Testbenches
 
-The design decks in `benches/dev/` are plain ngspice decks. To run one, we put the corner header from `sikomp.spice.header()` after its title line and pass the text to `sikomp.spice.run()` in a folder under `build/run/latch` that holds a link named `circuits` to the project's `circuits/`. A parameter is set by replacing its default on the `.param` line.
+The design decks in `benches/dev/` are plain ngspice decks. `python3 -m benches.dev.run benches/dev/latch_decision.sp --corner slow_cold vcm=0.48` runs one at a corner with the leaf cells, and a name=value after the deck overrides its `.param` default.
 
 | Deck | What it does |
 |---|---|
