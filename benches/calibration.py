@@ -18,12 +18,7 @@ def main():
     _, waves = bench.whole_circuit(setup, "calibration from reset", [(0.0, 0.0)], stop, "calibration",
                                    max_step="50p")
     t, vdd = waves["time"], setup.vdd
-    done_at = sequence.rising_time(t, waves["done"], vdd / 2, sequence.RESET_RELEASE_S)
-    if done_at is None:
-        raise SystemExit("calibration: done never rose")
-    read_at = stop - 1e-9
-    code = sequence.code([sequence.sample(t, waves[f"trim{bit}"], read_at)[0] for bit in range(5, -1, -1)], vdd)
-    half = int(sequence.sample(t, waves["half"], read_at)[0] > vdd / 2)
+    done_at, code, half = sequence.calibrated(t, waves, vdd, stop - 1e-9)
     print(f"trim_code = {code}")
     print(f"half_state = {half}")
     print(f"cycles = {measure.cycles(sequence.RESET_RELEASE_S, done_at, sequence.PERIOD_S)}")

@@ -17,14 +17,11 @@ def main():
                                          average_from_s=sequence.edge(sequence.STIMULUS_EDGE))
     t, vdd = waves["time"], setup.vdd
 
-    done_at = sequence.rising_time(t, waves["done"], vdd / 2, sequence.RESET_RELEASE_S)
-    if done_at is None:
-        raise SystemExit("function: done never rose")
-    final = [sequence.sample(t, waves[f"trim{bit}"], sequence.edge(sequence.STIMULUS_EDGE))[0] for bit in range(5, -1, -1)]
+    done_at, code, _ = sequence.calibrated(t, waves, vdd, sequence.edge(sequence.STIMULUS_EDGE))
     levels = sequence.decisions(t, waves["out"], vdd, sequence.STIMULUS_EDGE + 1, len(VALUES))
     correct = sequence.correct(levels, VALUES)
 
-    print(f"trim_code = {sequence.code(final, vdd)}")
+    print(f"trim_code = {code}")
     print(f"cycles = {measure.cycles(sequence.RESET_RELEASE_S, done_at, sequence.PERIOD_S)}")
     print(f"decisions = {len(VALUES)}")
     # the logic runs through d_cosim here and draws no current: benches/supply.py has it in transistors

@@ -1,35 +1,19 @@
 Sikomp input-referred noise estimate: preamp output noise over the gain at 1 kHz, latch in precharge as its load
 .include $ROOT/circuits/sikomp.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/reset_code.spice
 .option method=gear reltol=1e-4
 * mid common mode where a row names none
 .param vcm=0.25
 
-* supply, reference and inputs
-Vdd vdd 0 {vdd}
-Iref irefsrc 0 5u
-* output capacitance of the reference source
-Ciref irefsrc 0 1p
-Riref iref irefsrc 1k
+* inputs around vcm from one differential source
 Vcm cm 0 {vcm}
 Vvid vid 0 dc 0 ac 1
 Einp srcp cm vid 0 0.5
 Einn srcn cm vid 0 -0.5
-Rinp inp srcp 1k
-Rinn inn srcn 1k
+
+* clock held low: the latch precharges and loads the preamp
 Vclk clksrc 0 0
-Rclk clk clksrc 1k
-
-* reset code 100000, half unit on outp
-Vtrim5 trim5 0 {vdd}
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-Vhalf half 0 0
-
-Xdut vdd 0 inp inn clk iref out outb trim5 trim4 trim3 trim2 trim1 trim0 half sikomp_analog
-Cout out 0 5f
 
 .control
 ac lin 1 1k 1k

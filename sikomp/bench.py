@@ -5,13 +5,18 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sikomp import spice
+import numpy as np
+
+from sikomp import sequence, spice
 
 ROOT = spice.ROOT
 LEAF_BLOCKS = ["bias", "preamp", "trimdac", "latch", "srlatch"]
 CLOCK_NS = 20.0
 EDGE_PS = 50
+FIXTURE = ROOT / "benches/fixture.spice"
 COSIM_INCLUDE = ROOT / "benches/cosim/sikomp_cal_logic.spice"
+LOGIC_CELLS = ROOT / "build/rtl/sikomp_cal_cells.spice"
+WAVES = ["v(out)", "v(done)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(half)"]
 
 
 @dataclass
@@ -91,10 +96,9 @@ def dc_inputs(vid="vid"):
     return [f"Vinp srcp 0 {{vcm + ({vid})/2}}", f"Vinn srcn 0 {{vcm - ({vid})/2}}"]
 
 
-def swept_inputs(ac=False):
-    """Inputs from a differential source Vvid that DC, AC and noise analyses can sweep."""
-    source = "Vvid vid 0 dc 0 ac 1" if ac else "Vvid vid 0 dc 0"
-    return ["Vcm cm 0 {vcm}", source, "Einp srcp cm vid 0 0.5", "Einn srcn cm vid 0 -0.5"]
+def swept_inputs():
+    """Inputs from a differential source Vvid that a DC analysis can sweep."""
+    return ["Vcm cm 0 {vcm}", "Vvid vid 0 dc 0", "Einp srcp cm vid 0 0.5", "Einn srcn cm vid 0 -0.5"]
 
 
 def pwl_inputs(points, vcm):
@@ -106,36 +110,26 @@ def pwl_inputs(points, vcm):
 
 
 def fixture(inputs=None, clock=True, trim_code=None, half=0):
-    """Supply, IREF, inputs and clock through 1 kohm with real edges, and the comparator itself.
+    """The decks' fixture (supply, IREF, 1 kohm sources, the comparator) with inputs and a clock.
 
     trim_code None leaves trim5..trim0 and half to the logic; a number drives them from sources."""
     edge = f"{EDGE_PS}p"
     high_ns = CLOCK_NS / 2 - EDGE_PS / 1000
-    lines = ["Vdd vdd 0 {vdd}", "Iref irefsrc 0 5u", "Ciref irefsrc 0 1p", "Riref iref irefsrc 1k"]
+    lines = [f".include {FIXTURE}"]
     lines += inputs or dc_inputs()
-    lines += ["Rinp inp srcp 1k", "Rinn inn srcn 1k"]
     if clock:
         lines.append(f"Vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_NS / 2:g}n {edge} {edge} {high_ns:g}n {CLOCK_NS:g}n)")
     else:
         lines.append("Vclk clksrc 0 0")
-    lines.append("Rclk clk clksrc 1k")
     if trim_code is not None:
         for bit in range(6):
             lines.append(f"Vtrim{bit} trim{bit} 0 {{{(int(trim_code) >> bit) & 1}*vdd}}")
         lines.append(f"Vhalf half 0 {{{int(half)}*vdd}}")
-    lines.append("Xdut vdd 0 inp inn clk iref out outb trim5 trim4 trim3 trim2 trim1 trim0 half sikomp_analog")
-    lines.append("Cout out 0 5f")
     return "\n".join(lines) + "\n"
 
 
 def run(setup, text, name="run"):
     return spice.run(text, setup.folder, name)
-
-
-WAVES = ["v(out)", "v(done)", "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(half)"]
-
-
-LOGIC_CELLS = ROOT / "build/rtl/sikomp_cal_cells.spice"
 
 
 def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells=False, max_step="100p"):
@@ -145,9 +139,6 @@ def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells
     max_step bounds the time step: a decision a fraction of a millivolt from the trip point needs 20 ps,
     because 100 ps moves trip points by up to 0.3 mV (doc/notes/time-step.md).
     Returns the log's figures and a dict of waveforms on one time axis, resampled every 100 ps."""
-    import numpy as np
-    from sikomp import sequence
-
     body = fixture(pwl_inputs(points, setup.vcm))
     body += sequence.reset_source(setup.vdd) + "\nVcal cal 0 0\n"
     logic = "sikomp_cal_cells" if cells else "sikomp_cal_logic"

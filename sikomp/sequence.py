@@ -82,3 +82,13 @@ def correct(levels, values):
     if any(v == 0 for v in values):
         raise ValueError("a zero input has no right answer")
     return sum(bool(level) == (value > 0) for level, value in zip(levels, values))
+
+
+def calibrated(time_s, waves, vdd, read_s):
+    """Time done rose after reset release, and the trim code and half state read at read_s."""
+    done_s = rising_time(time_s, waves["done"], vdd / 2, RESET_RELEASE_S)
+    if done_s is None:
+        raise ValueError("done never rose after reset release")
+    trim = code([sample(time_s, waves[f"trim{bit}"], read_s)[0] for bit in range(5, -1, -1)], vdd)
+    half = int(sample(time_s, waves["half"], read_s)[0] > vdd / 2)
+    return done_s, trim, half

@@ -77,3 +77,17 @@ def test_held_values_hold_each_value_for_one_cycle():
     decided_first = sequence.edge(sequence.STIMULUS_EDGE + 1)
     assert np.interp(decided_first, times, [v for _, v in points]) == pytest.approx(1e-3)
     assert np.interp(decided_first + sequence.PERIOD_S, times, [v for _, v in points]) == pytest.approx(-2e-3)
+
+
+def test_calibrated_reads_done_code_and_half():
+    vdd = 1.2
+    t = np.linspace(0, 2e-6, 2001)
+    done = np.where(t > 1.2e-6, vdd, 0.0)
+    waves = {"done": done, "half": done}
+    for bit in range(6):
+        waves[f"trim{bit}"] = np.full_like(t, vdd if bit in (0, 4) else 0.0)
+    done_s, code, half = sequence.calibrated(t, waves, vdd, 1.5e-6)
+    assert done_s == pytest.approx(1.2e-6, abs=2e-9)
+    assert (code, half) == (17, 1)
+    with pytest.raises(ValueError):
+        sequence.calibrated(t, dict(waves, done=np.zeros_like(t)), vdd, 1.5e-6)

@@ -4,3 +4,4 @@
 - meas results live in the plot of their analysis and are gone once the next analysis starts, so arithmetic on them after a reset failed. The benches keep each result in a control variable (set NAME = "$&vector") or print it at once.
 - `meas ... val={vdd/2}` is not evaluated in a control block. The delay deck takes the threshold from v(vdd) first.
 - A deck's own `.param vcm` must come before the tool's, which it appends at the end, so the decks give 0.25 V as a default for rows that name no common mode.
+- The supply bench with the logic as standard cells in transistors ran past 13 CPU minutes for a whole calibration and decision sequence at a 100 ps step. It now averages the first 20 cycles of a search from reset, where the logic toggles most, at a step of up to 500 ps (about 3 minutes).
