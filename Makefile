@@ -12,9 +12,9 @@ export PYTHONPATH := $(CURDIR)
 COSIM_SO := build/cosim/sikomp_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables size cosim logic-cells sim vcm-sweep check test signoff clean
+.PHONY: all deps tables size cosim logic-cells layout pictures sim vcm-sweep crossings check test signoff clean
 
-all: size cosim logic-cells
+all: size cosim logic-cells layout
 
 # Python packages, installed once per requirements.txt
 deps: build/deps.stamp
@@ -40,6 +40,16 @@ logic-cells: build/rtl/sikomp_cal_cells.spice
 build/rtl/sikomp_cal_cells.spice: rtl/sikomp_cal.sv rtl/synth_cells.py
 	$(PYTHON) rtl/synth_cells.py
 
+LAYOUT_BLOCKS := preamp latch trimdac
+
+layout: deps $(LAYOUT_BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/mos.py
+	$(PYTHON) layout/$*.py
+
+pictures: layout
+	$(PYTHON) layout/picture.py $(LAYOUT_BLOCKS)
+
 SIM_ARGS = --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --vcm $(VCM) --seed $(SEED)
 
 sim: deps cosim logic-cells
@@ -57,6 +67,13 @@ signoff: all
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 	@echo "== preamp gain at every corner and trim reach at fast_cold, schematic"
 	@grep -E '^preamp_gain,|^trim_range,fast_cold' build/signoff/sikomp/spec/values.csv
+
+JOBS ?= 2
+
+crossings: deps cosim
+	$(PYTHON) -m benches.crossings --jobs $(JOBS) > build/crossings.md
+	mv build/crossings.md doc/crossings.md
+	cat doc/crossings.md
 
 check: test signoff
 

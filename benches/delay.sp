@@ -1,5 +1,5 @@
 Sikomp decision delay at 5 mV overdrive, from the clock pin to OUT, both directions
-.include $ROOT/circuits/sikomp.spice
+.include $ROOT/benches/blocks.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/reset_code.spice
 .option method=gear reltol=1e-4

@@ -6,7 +6,9 @@ from sikomp import bench, measure, sequence
 
 MV = 1e-3
 PATTERN = [5, -5, 100, -100, -5, 5, -100, 100, 20, -20, 5, 5, -5, -5, 100, -5, -100, 5, 50, -50]
-VALUES = [v * MV for v in PATTERN + [-v for v in PATTERN[::-1]]]
+# a large input held for eight cycles starves one preamp output, and the next 5 mV must still be right
+HELD = [-100] * 8 + [5] + [300] * 8 + [-5]
+VALUES = [v * MV for v in PATTERN + [-v for v in PATTERN[::-1]] + HELD]
 
 
 def main():

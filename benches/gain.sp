@@ -1,5 +1,5 @@
 Sikomp preamp gain, latch in precharge and trim DAC at the reset code as its load
-.include $ROOT/circuits/sikomp.spice
+.include $ROOT/benches/blocks.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/reset_code.spice
 .option method=gear reltol=1e-4
@@ -18,14 +18,7 @@ Vclk clksrc 0 0
 .control
 op
 let vsd_inp = v(xdut.xpreamp.tail) - v(xdut.outn)
-let vsd_inn = v(xdut.xpreamp.tail) - v(xdut.outp)
-let vdsat_inp = @n.xdut.xpreamp.xminp.nsg13_lv_pmos[vdss]
-let vdsat_inn = @n.xdut.xpreamp.xminn.nsg13_lv_pmos[vdss]
-let headroom_inp = vsd_inp - abs(vdsat_inp)
-let headroom_inn = vsd_inn - abs(vdsat_inn)
 echo "vsd_inp = $&vsd_inp"
-echo "vsd_minus_vdsat_inp = $&headroom_inp"
-echo "vsd_minus_vdsat_inn = $&headroom_inn"
 echo "output_cm = $&v(xdut.outp)"
 ac dec 20 1k 10g
 let gain = db(v(xdut.outp) - v(xdut.outn))

@@ -1,5 +1,5 @@
 Sikomp input-referred noise estimate: preamp output noise over the gain at 1 kHz, latch in precharge as its load
-.include $ROOT/circuits/sikomp.spice
+.include $ROOT/benches/blocks.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/reset_code.spice
 .option method=gear reltol=1e-4

@@ -5,8 +5,9 @@ import sys
 from sikomp import bench, trip
 
 RESET_CODE = 32
+# eight halvings of +-40 mV leave 0.31 mV, which serves a limit of 25 mV
 RANGE_V = 0.04
-STEPS = 12
+STEPS = 8
 
 
 def main():

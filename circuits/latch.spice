@@ -27,14 +27,5 @@ Xprechargesn rn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xprechargedp drainp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xprechargedn drainn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* estimated wire loads
-Cwiresn sn vss 2f
-Cwirern rn vss 2f
-Cwiredp drainp vss 1f
-Cwiredn drainn vss 1f
-Cwiretail tail vss 1f
-Cwireclk clk vss 2f
-Cwireinp inp vss 1f
-Cwireinn inn vss 1f
 
 .ends latch

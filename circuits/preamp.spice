@@ -11,8 +11,4 @@ XMINN outp inn tail tail sg13_lv_pmos w=57.96u l=0.5u ng=12 m=1
 XMLOADP vss vss outp outp sg13_lv_pmos w=14.49u l=0.5u ng=3 m=1
 XMLOADN vss vss outn outn sg13_lv_pmos w=14.49u l=0.5u ng=3 m=1
 
-* estimated wire loads
-CWTAIL tail vss 5f
-CWOUTP outp vss 5f
-CWOUTN outn vss 5f
 .ends preamp

@@ -7,7 +7,7 @@ UNIT_W = "1.02u"
 UNIT_L = "8u"
 HALF_W = "0.51u"
 SWITCH = "w=0.3u l=0.13u ng=1 m=1"
-BLEED_UNITS = 29
+BLEED_UNITS = 32
 BITS = [5, 4, 3, 2, 1, 0]
 
 
@@ -22,8 +22,6 @@ def text():
         f"XMUNIT unit nbias vss vss sg13_lv_nmos w={UNIT_W} l={UNIT_L} ng=1 m=1",
         f"XMSWN outn on unit vss sg13_lv_nmos {SWITCH}",
         f"XMSWP outp onb unit vss sg13_lv_nmos {SWITCH}",
-        "* estimated wire loads",
-        "CWUNIT unit vss 0.3f",
         ".ends trimunit",
         "",
         "* half cell: half the width of a unit at the same L",
@@ -31,12 +29,11 @@ def text():
         f"XMHALF unit nbias vss vss sg13_lv_nmos w={HALF_W} l={UNIT_L} ng=1 m=1",
         f"XMSWN outn on unit vss sg13_lv_nmos {SWITCH}",
         f"XMSWP outp onb unit vss sg13_lv_nmos {SWITCH}",
-        "* estimated wire loads",
-        "CWUNIT unit vss 0.3f",
         ".ends trimhalf",
         "",
         ".subckt trimdac vdd vss outp outn nbias trim5 trim4 trim3 trim2 trim1 trim0 half",
-        f"* bleed: {BLEED_UNITS} units a side, which leaves each load about 4.8 uA at mid code and centres the gain",
+        f"* bleed: {BLEED_UNITS} units a side, which leaves each load about 3.8 uA at mid code and, with the clamps'",
+        "* leakage, centres the gain",
         f"XMBLEEDP outp nbias vss vss sg13_lv_nmos w={UNIT_W} l={UNIT_L} ng=1 m={BLEED_UNITS}",
         f"XMBLEEDN outn nbias vss vss sg13_lv_nmos w={UNIT_W} l={UNIT_L} ng=1 m={BLEED_UNITS}",
         "",
@@ -55,8 +52,7 @@ def text():
         for index in range(2 ** bit):
             lines.append(f"XU{bit}_{index} outp outn nbias trim{bit}_d trim{bit}_b vss trimunit")
     lines.append("XUH outp outn nbias half_d half_b vss trimhalf")
-    lines += ["", "* estimated wire loads", "CWOUTP outp vss 8f", "CWOUTN outn vss 8f", "CWNBIAS nbias vss 10f",
-              ".ends trimdac", ""]
+    lines += [".ends trimdac", ""]
     return "\n".join(lines)
 
 

@@ -1,10 +1,12 @@
-"""Kit MOS device lines and subcircuit calls of the SPICE netlists, for comparison with the sizing script."""
+"""Kit MOS and MIM device lines and subcircuit calls of the SPICE netlists, for comparison with the sizing script."""
 
 import re
 from pathlib import Path
 
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CAPACITORS = ("cap_cmim",)
+NODES = {model: 4 for model in MODELS} | {model: 2 for model in CAPACITORS}
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([un]?)$", re.I)
 INTEGER = re.compile(r"^\d+$")
@@ -39,10 +41,12 @@ def joined(text):
 
 
 def device(tokens, where):
-    if len(tokens) < 6 or tokens[5].lower() not in MODELS:
-        raise NetlistError(f"{where}: expected NAME d g s b model, got {' '.join(tokens)!r}")
+    """Sizes of a kit MOS (NAME d g s b model) or MIM (NAME plus minus model); a MIM has ng and m of 1."""
+    model = next((token.lower() for token in tokens[1:] if token.lower() in NODES), None)
+    if model is None or len(tokens) < NODES[model] + 2 or tokens[NODES[model] + 1].lower() != model:
+        raise NetlistError(f"{where}: expected NAME, nodes and a kit model, got {' '.join(tokens)!r}")
     parameters = {}
-    for token in tokens[6:]:
+    for token in tokens[NODES[model] + 2:]:
         key, equals, value = token.partition("=")
         key = key.lower()
         if not equals or key not in ("w", "l", "ng", "m") or key in parameters:
@@ -56,7 +60,9 @@ def device(tokens, where):
         if not INTEGER.match(value) or int(value) < 1:
             raise NetlistError(f"{where}: {key} must be a positive integer, got {value!r}")
         counts[key] = int(value)
-    return {"model": tokens[5].lower(), "w_um": round(length(parameters["w"], where) * 1e6, 6),
+    if model in CAPACITORS and (counts["ng"], counts["m"]) != (1, 1):
+        raise NetlistError(f"{where}: a MIM is repeated as instances, never with ng or m")
+    return {"model": model, "w_um": round(length(parameters["w"], where) * 1e6, 6),
             "l_um": round(length(parameters["l"], where) * 1e6, 6), "ng": counts["ng"], "m": counts["m"]}
 
 
@@ -80,7 +86,7 @@ def circuit_subcircuits(folder=CIRCUITS):
 def read(text, source="netlist", subcircuits=()):
     """Devices and subcircuit instances by subcircuit.
 
-    Devices are {subckt: {instance: {model, w_um, l_um, ng, m}}} for sg13_lv_nmos and sg13_lv_pmos, and
+    Devices are {subckt: {instance: {model, w_um, l_um, ng, m}}} for sg13_lv_nmos, sg13_lv_pmos and cap_cmim, and
     instances are {subckt: {instance: cell}} for X lines that call a subcircuit defined in the text or named in
     subcircuits. Any other X line, a device outside a subcircuit, a nested or unclosed .subckt, a repeated name
     or an unreadable value raises NetlistError.
@@ -105,12 +111,12 @@ def read(text, source="netlist", subcircuits=()):
             if current is None:
                 raise NetlistError(f"{where}: .ends without .subckt")
             current = None
-        elif any(token.lower() in MODELS for token in tokens[1:]):
+        elif any(token.lower() in NODES for token in tokens[1:]):
             if current is None:
                 raise NetlistError(f"{where}: device outside a subcircuit")
             name = tokens[0].upper()
             if not name.startswith("X"):
-                raise NetlistError(f"{where}: a kit MOS is a subcircuit, so its name must begin with X")
+                raise NetlistError(f"{where}: a kit device is a subcircuit, so its name must begin with X")
             if name in blocks[current] or name in instances[current]:
                 raise NetlistError(f"{where}: {name} repeated in {current}")
             blocks[current][name] = device(tokens, where)

@@ -252,6 +252,24 @@ def size_all(nmos, pmos, delay, targets):
     tail = characterize(pmos, Device("XMTAIL", MODELS["pmos"], reference.w_um, reference.l_um, reference.ng,
                                      preamp["tail_ratio"], iref * preamp["tail_ratio"]), temp, vds=preamp["tail_vds_v"])
 
+    # bias decoupling, kit MIM capacitors repeated as instances
+    side = on_grid(bias["decoupling_side_um"], grid)
+    decoupling = [Device(f"XCPBIAS{index}" if bias["pbias_decoupling"] > 1 else "XCPBIAS", "cap_cmim", side, side, 1, 1)
+                  for index in range(1, bias["pbias_decoupling"] + 1)]
+    decoupling += [Device(f"XCNBIAS{index}" if bias["nbias_decoupling"] > 1 else "XCNBIAS", "cap_cmim", side, side, 1, 1)
+                   for index in range(1, bias["nbias_decoupling"] + 1)]
+
+    # output clamp: followers biased from a replica of the load fed by fingers of the reference
+    clamp = targets["clamp"]
+    feed_current = iref * clamp["feed_fingers"] / reference.ng
+    feed = characterize(pmos, Device("XMFEED", MODELS["pmos"], on_grid(reference.w_um / reference.ng * clamp["feed_fingers"], grid),
+                                     mirror_l, clamp["feed_fingers"], 1, feed_current), temp, vds=preamp["tail_vds_v"])
+    follower_w, follower_l = on_grid(clamp["follower_w_um"], grid), on_grid(clamp["follower_l_um"], grid)
+    replica_n = characterize(nmos, Device("XMREPN", MODELS["nmos"], follower_w, follower_l, 1, 1, feed_current), temp)
+    replica_p = characterize(pmos, Device("XMREPP", MODELS["pmos"], on_grid(finger * clamp["replica_fingers"], grid), pair_l,
+                                          clamp["replica_fingers"], 1, feed_current), temp)
+    followers = [Device(name, MODELS["nmos"], follower_w, follower_l, 1, 1) for name in ("XMCLAMPP", "XMCLAMPN")]
+
     # trim DAC cells, each unit with its own switch pair
     if len({dac["unit_cell"], dac["half_cell"], "trimdac"}) != 3:
         raise SizingError("[trimdac] unit_cell, half_cell and the DAC itself need three different names")
@@ -284,8 +302,9 @@ def size_all(nmos, pmos, delay, targets):
         raise SizingError("[regeneration] cross_nmos must be an NMOS and cross_pmos a PMOS")
 
     blocks = {
-        "bias": [reference, copy, ndiode],
+        "bias": [reference, copy, ndiode] + decoupling,
         "preamp": [tail] + pair + loads,
+        "clamp": [feed, replica_n, replica_p] + followers,
         dac["unit_cell"]: unit_cell,
         dac["half_cell"]: half_cell,
         "trimdac": dac_devices,

@@ -20,9 +20,9 @@ the test or run that covers the case today, or the part that will.
      - Loads at the pair's current density (same L, W a quarter of the pair's), gain from the
        current ratio, bleed and DAC sinking the rest of the branch current. The pair's Vsd
        then equals Vcm.
-     - preamp_gain and input_noise rows at Vcm 0.15 and 0.35 V at every corner; benches/gain.sp
-       prints each pair device's Vsd minus Vdsat; ``make vcm-sweep`` records 0.10 to 0.40 V at
-       slow_hot in doc/vcm-sweep.md. The sweep shows 1.43 dB from 0.15 V up, more than the 1 dB
+     - preamp_gain and input_noise rows at Vcm 0.15 and 0.35 V at every corner; ``make
+       vcm-sweep`` records the gain and the pair's Vsd minus Vdsat from 0.10 to 0.40 V at
+       slow_hot in doc/vcm-sweep.md. The sweep shows 1.23 dB from 0.15 V up, more than the 1 dB
        aimed at, with the row met (doc/notes/preamp-gain-vcm.md).
    * - The gain moves three times faster than an error of the sink-to-tail ratio; at
        slow_cold, 1.08 V and Vcm 0.35 V the tail runs a few percent low.
@@ -79,9 +79,44 @@ the test or run that covers the case today, or the part that will.
      - benches/gain.sp prints output_cm; the delay and function rows at every corner.
    * - Found in the function bench: at slow_cold a +5 mV input right after -100 mV is decided
        wrong, because the bleed and DAC sinks pull the starved output to ground and it takes
-       about 25 ns to recover.
+       about 25 ns to recover. Held for several cycles, -100 mV then +5 mV at typical and
+       Vcm 0.35 V, and +300 mV then -5 mV at typical and Vcm 0.25 V, fail the same way.
      - high
-     - Open. An output clamp biased from a replica of the load is the planned fix, and it
-       changes the architecture, so it gets its own review first
-       (doc/notes/preamp-overdrive-recovery.md).
-     - function_corners at slow_cold, listed in signoff/pending.
+     - An NMOS follower clamp at each output, biased from a replica of the load
+       (circuits/clamp.spice). The architecture change had its own review, whose findings
+       are the next two rows (doc/notes/preamp-overdrive-recovery.md).
+     - function_corners at all five corners, with -100 mV and +300 mV each held for eight
+       cycles and followed by 5 mV of the other sign; the recovery bench
+       (benches/recovery.sp, rows recovery_decisions and recovery_settling of
+       signoff/sikomp.toml) at every corner, both Vcm ends and codes 0, 32 and 63.
+   * - The clamp's leakage is a conductance of I/UT, so a clamp leaking 5% of the load current
+       costs about 1 dB, and the lowest gain falls to 10.0 to 10.2 dB at slow_hot, Vcm
+       0.15 V (measured 9.93 dB at skewed_hot with the first clamp and 29 bleed units).
+     - high
+     - The gain budget counts the clamp, and the current ratio pays for it: 32 bleed units a
+       side with the loads as drawn, for 11.0 to 13.0 dB over the five corners.
+     - preamp_gain at every corner and both Vcm ends, on the extracted preamp; the gain at
+       the trip points of codes 0 and 63, printed by the recovery bench.
+   * - The plan's settling budget (0.5 ns from 50 fF) is far too small: the outputs carry a
+       few hundred fF, so the preamp's time constant is 2.6 to 3.6 ns and the recovery margin
+       at 85 C is a few nanoseconds.
+     - medium
+     - Budget corrected. The output difference must be within 20% of its final value 3 ns
+       before the deciding edge.
+     - recovery_settling, on the schematic clamp and the extracted preamp.
+   * - Found in the recovery bench: after -300 mV at code 0 the output difference stays 18 to
+       45% off for 100 ns, because the step kicks nbias through the sinks and pbias through the
+       tail, and both settle over 60 to 150 ns.
+     - medium
+     - Kit MIM capacitors of 5 pF on pbias and 10 pF on nbias shrink the kicks
+       (doc/notes/bias-line-kicks.md). IREF must be applied 3 us before RST_N is released.
+     - recovery_settling (worst 16.6% on the schematic); the nbias kick printed by the
+       recovery bench.
+   * - Found at the crossings: slow NMOS with fast PMOS at 1.08 V and 85 C gave the lowest
+       gain of any condition, 10.79 dB at Vcm 0.15 V, with the pair 14 to 16 mV from
+       saturation.
+     - medium
+     - It is a sign-off corner now (skewed_hot), for every row that names no corner. The
+       re-centred gain there is 11.03 dB.
+     - function_corners, preamp_gain, input_noise and the recovery rows at skewed_hot;
+       ``make crossings`` records the other crossings in doc/crossings.md.

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 from sikomp import sequence, spice
 
 ROOT = spice.ROOT
-LEAF_BLOCKS = ["bias", "preamp", "trimdac", "latch", "srlatch"]
+LEAF_BLOCKS = ["bias", "preamp", "clamp", "trimdac", "latch", "srlatch"]
 CLOCK_NS = 20.0
 EDGE_PS = 50
 FIXTURE = ROOT / "benches/fixture.spice"
@@ -47,11 +48,21 @@ def from_signoff():
              "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_HBT"}
     params = {key[len("SIGNOFF_"):].lower(): value for key, value in env.items()
               if key.startswith("SIGNOFF_") and key not in known}
+    netlist = Path(env["SIGNOFF_NETLIST"])
     return Setup(folder=Path(env["SIGNOFF_DIR"]),
                  header=Path(env["SIGNOFF_HEADER"]).read_text(),
-                 netlists=[env["SIGNOFF_NETLIST"]],
+                 netlists=[str(netlist)] + schematics_missing_from(netlist.read_text()),
                  vdd=float(env["SIGNOFF_VDD"]), temp=float(env["SIGNOFF_TEMP"]),
                  corner=env.get("SIGNOFF_CORNER", "?"), seed=int(env.get("SIGNOFF_SEED") or 0), params=params)
+
+
+def schematics_missing_from(netlist_text):
+    """Schematics of the leaf blocks that a sign-off netlist does not define.
+
+    A configuration of one drawn block hands over that block alone, and its bench needs the rest
+    as schematics for load and drive."""
+    return [str(ROOT / "circuits" / f"{block}.spice") for block in LEAF_BLOCKS
+            if not re.search(rf"^\s*\.subckt\s+{block}\s", netlist_text, re.I | re.M)]
 
 
 def standalone(corner="typical", temp=None, vdd=None, seed=0, folder=None, **params):

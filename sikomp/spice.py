@@ -17,10 +17,11 @@ class Corner:
     process: str = "tt"
     vdd: float = 1.2
     temp: float = 25.0
+    resistors_capacitors: str = ""
 
     @property
     def passives(self):
-        return PROCESSES[self.process]
+        return self.resistors_capacitors or PROCESSES[self.process]
 
 
 CORNERS = {
@@ -31,6 +32,14 @@ CORNERS = {
     "slow_hot": Corner("slow_hot", "ss", 1.08, 85),
     "fast_cold": Corner("fast_cold", "ff", 1.32, -40),
     "fast_hot": Corner("fast_hot", "ff", 1.08, 85),
+    "skewed_hot": Corner("skewed_hot", "sf", 1.08, 85),
+    # crossings run outside sign-off by make crossings
+    "slow_cold_high": Corner("slow_cold_high", "ss", 1.32, -40),
+    "skewed_cold": Corner("skewed_cold", "sf", 1.08, -40),
+    "fs_cold": Corner("fs_cold", "fs", 1.08, -40),
+    "fs_hot": Corner("fs_hot", "fs", 1.08, 85),
+    "fast_cold_wcs": Corner("fast_cold_wcs", "ff", 1.32, -40, "wcs"),
+    "slow_hot_bcs": Corner("slow_hot_bcs", "ss", 1.08, 85, "bcs"),
 }
 
 
@@ -40,7 +49,7 @@ def corner(name, temp=None, vdd=None):
     if base.process not in PROCESSES:
         raise ValueError(f"unknown corner or process: {name}")
     return Corner(base.name, base.process, base.vdd if vdd is None else float(vdd),
-                  base.temp if temp is None else float(temp))
+                  base.temp if temp is None else float(temp), base.resistors_capacitors)
 
 
 def kit():
@@ -95,7 +104,8 @@ def run(deck_text, folder, name="run", timeout_s=3600):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+    # ROOT serves the $ROOT of the decks' nested includes, as it does under sign-off
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", ROOT=str(ROOT))
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=env, timeout=timeout_s)

@@ -12,7 +12,7 @@ from design import netlist, size  # noqa: E402
 CASES = ROOT / "tests/cases"
 SIZES = ROOT / "build/sizes.json"
 CIRCUITS = ROOT / "circuits"
-BLOCKS = ("bias", "preamp", "trimunit", "trimhalf", "trimdac", "latch", "srlatch")
+BLOCKS = ("bias", "preamp", "clamp", "trimunit", "trimhalf", "trimdac", "latch", "srlatch")
 
 
 # Netlist parser
@@ -30,6 +30,14 @@ def test_known_netlist():
     assert sink["XMUNIT"]["w_um"] == pytest.approx(0.68) and sink["XMUNIT"]["l_um"] == pytest.approx(2)
     assert sink["XMBIG"] == {"model": "sg13_lv_nmos", "w_um": pytest.approx(0.68), "l_um": pytest.approx(2),
                              "ng": 2, "m": 32}
+
+
+def test_capacitor_netlist():
+    blocks = netlist.parse_file(CASES / "netlist_capacitor.spice")
+    devices = blocks["decoupled"]
+    assert devices["XC1"] == {"model": "cap_cmim", "w_um": pytest.approx(58), "l_um": pytest.approx(30), "ng": 1, "m": 1}
+    assert devices["XC2"]["w_um"] == pytest.approx(58) and devices["XC2"]["l_um"] == pytest.approx(58)
+    assert devices["XMREF"]["model"] == "sg13_lv_pmos"
 
 
 @pytest.mark.parametrize("text, metres", [("1u", 1e-6), ("130n", 130e-9), ("2e-6", 2e-6), ("0.5U", 0.5e-6),
@@ -68,7 +76,7 @@ def test_subcircuits_of_a_folder(tmp_path):
     assert netlist.circuit_subcircuits(tmp_path / "absent") == set()
 
 
-@pytest.mark.parametrize("case", ["bad_number", "bad_nodes", "bad_multiplier", "no_length", "unclosed", "outside",
+@pytest.mark.parametrize("case", ["bad_capacitor", "bad_number", "bad_nodes", "bad_multiplier", "no_length", "unclosed", "outside",
                                   "expression", "repeated", "unknown_model", "unknown_sized", "call_sized",
                                   "call_repeated", "call_self"])
 def test_garbled_netlist_raises(case):
@@ -255,7 +263,7 @@ def altered_trimdac(old, new):
      "XMUNIT"),
     ("trimhalf", "XMHALF unit nbias vss vss sg13_lv_nmos w=0.51u l=8u",
      "XMHALF unit nbias vss vss sg13_lv_nmos w=0.51u l=4u", "XMHALF"),
-    ("trimdac", "ng=1 m=29\nXMBLEEDN", "ng=1 m=28\nXMBLEEDN", "XMBLEEDP"),
+    ("trimdac", "ng=1 m=32\nXMBLEEDN", "ng=1 m=31\nXMBLEEDN", "XMBLEEDP"),
 ])
 def test_changed_size_fails(block, old, new, device):
     expected = sizes()["blocks"][block]
