@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 COSIM_SO := build/cosim/sikomp_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables size cosim logic-cells layout pictures sim vcm-sweep crossings check test signoff clean
+.PHONY: all deps tables size cosim logic-cells layout rules pictures sim vcm-sweep crossings check test signoff clean
 
 all: size cosim logic-cells layout
 
@@ -47,6 +47,10 @@ layout: deps $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/mos.py
 	$(PYTHON) layout/$*.py
 
+# LU.b and the wide-metal spacing, measured by our own script as well as by the kit's deck
+rules: layout
+	$(PYTHON) layout/rules.py $(LAYOUT_BLOCKS:%=build/gds/%.gds)
+
 pictures: layout
 	$(PYTHON) layout/picture.py $(LAYOUT_BLOCKS)
 
@@ -75,7 +79,7 @@ crossings: deps cosim
 	mv build/crossings.md doc/crossings.md
 	cat doc/crossings.md
 
-check: test signoff
+check: test rules signoff
 
 clean:
 	rm -rf build

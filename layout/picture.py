@@ -20,8 +20,10 @@ LAYERS = {
     (5, 0): ("#e53935", 0.7, "GatPoly"),
     (8, 0): ("#1e88e5", 0.35, "Metal1"),
     (10, 0): ("#8e24aa", 0.35, "Metal2"),
+    (30, 0): ("#fb8c00", 0.35, "Metal3"),
     (6, 0): ("#212121", 0.9, "Contact"),
     (19, 0): ("#212121", 0.9, "Via1"),
+    (29, 0): ("#212121", 0.9, "Via2"),
 }
 
 
@@ -34,7 +36,7 @@ def draw(block):
     polygons = top.get_polygons()
     (x0, y0), (x1, y1) = top.bounding_box()
     width, height = x1 - x0, y1 - y0
-    figure, axes = plt.subplots(figsize=(min(12, 2 + width / 6), min(12, 1.5 + height / 6)))
+    figure, axes = plt.subplots(figsize=(min(11, max(6, 2.5 + width / 8)), min(9, max(4, 1.5 + height / 8))))
     for key, (colour, alpha, name) in LAYERS.items():
         shapes = [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == key]
         for index, polygon in enumerate(shapes):
@@ -47,8 +49,8 @@ def draw(block):
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7)
-    axes.set_title(f"{block}: drawn layout ({width:.1f} x {height:.1f} um), build/gds/{block}.gds from make layout",
-                   fontsize=9)
+    axes.set_title(f"{block}: drawn layout, {width:.1f} x {height:.1f} um\n"
+                   f"build/gds/{block}.gds written by make layout", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / f"doc/layout-{block}.png", dpi=110)
 
