@@ -7,8 +7,9 @@ import sys
 
 from sikomp import bench, measure, sequence, trip
 
-SEARCH_V = 5e-3
-STEPS = 12
+# seven halvings of +-2.5 mV leave 0.04 mV; a residual beyond the window reads as its end and fails
+SEARCH_V = 2.5e-3
+STEPS = 7
 CALIBRATION_EDGES = 66
 
 
@@ -23,7 +24,7 @@ def main():
     print(f"half_state = {half}")
     print(f"cycles = {measure.cycles(sequence.RESET_RELEASE_S, done_at, sequence.PERIOD_S)}")
 
-    body = ".param vid=0\n" + bench.fixture(trim_code=code, half=half)
+    body = bench.fixture(bench.swept_inputs(), trim_code=code, half=half, first_edge_ns=trip.FIRST_EDGE_NS)
     body += ".control\n" + trip.control(-SEARCH_V, SEARCH_V, STEPS, vdd, max_step="20p") + ".endc\n"
     residual, at_end = trip.parse(bench.run(setup, bench.deck(setup, "residual offset", body), "residual"))
     if at_end:

@@ -16,7 +16,7 @@ Einn srcn cm vid 0 -0.5
 Vclk clksrc 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 
 .control
-tran 10p 90n
+tran 10p 90n 0 20p
 let vmid = v(vdd)[0] / 2
 meas tran delay_rise_s trig v(clk) val=$&vmid rise=1 td=29n targ v(out) val=$&vmid rise=1 td=29n
 meas tran delay_fall_s trig v(clk) val=$&vmid rise=1 td=69n targ v(out) val=$&vmid fall=1 td=69n

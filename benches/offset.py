@@ -5,14 +5,14 @@ import sys
 from sikomp import bench, trip
 
 RESET_CODE = 32
-# eight halvings of +-40 mV leave 0.31 mV, which serves a limit of 25 mV
-RANGE_V = 0.04
-STEPS = 8
+# seven halvings of +-32 mV leave 0.5 mV, which serves a limit of 25 mV
+RANGE_V = 0.032
+STEPS = 7
 
 
 def main():
     setup = bench.setup_from_environment()
-    body = ".param vid=0\n" + bench.fixture(trim_code=RESET_CODE, half=0)
+    body = bench.fixture(bench.swept_inputs(), trim_code=RESET_CODE, half=0, first_edge_ns=trip.FIRST_EDGE_NS)
     body += ".control\n" + trip.control(-RANGE_V, RANGE_V, STEPS, setup.vdd) + ".endc\n"
     log = bench.run(setup, bench.deck(setup, "offset at the reset code", body), "offset")
     value, at_end = trip.parse(log)

@@ -11,10 +11,10 @@ import numpy as np
 from sikomp import recovery
 
 # times of benches/recovery.sp
-STEP_S = 31e-9
-DECIDE_S = 50e-9
-READ_S = 65e-9
-FINAL_S = 107e-9
+STEP_S = 11e-9
+DECIDE_S = 30e-9
+READ_S = 45e-9
+FINAL_S = 87e-9
 MARGIN_S = 3e-9
 CODES = [0, 32, 63]
 LARGE = ["-0.1", "-0.3", "0.1", "0.3"]

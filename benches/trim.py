@@ -5,22 +5,17 @@ import sys
 from sikomp import bench, measure
 
 CODES = {"low": 0, "mid": 32, "high": 63}
-SWEEP = "dc vvid -0.1 0.1 0.0005"
-
-
-def trim_sources():
-    lines = []
-    for bit in range(6):
-        lines.append(f"Vtrim{bit} trim{bit} 0 {{(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))*vdd}}")
-    return "\n".join(lines) + "\nVhalf half 0 0\n"
+# Windows of 1 mV points around each trip point; a trip point outside its window prints nothing and fails.
+# The reach is about 35 to 50 mV and the untrimmed offset a few millivolts.
+SWEEPS = {"low": "dc vvid 0.012 0.1 0.001", "mid": "dc vvid -0.02 0.02 0.001", "high": "dc vvid -0.1 -0.012 0.001"}
 
 
 def main():
     setup = bench.setup_from_environment()
-    body = ".param code=32\n" + bench.fixture(bench.swept_inputs(), clock=False) + trim_sources()
+    body = bench.fixture(bench.swept_inputs(), clock=False, trim_code=CODES["mid"])
     control = [".control"]
     for name, code in CODES.items():
-        control += [f"alterparam code = {code}", "reset", SWEEP,
+        control += [*bench.code_alters(code, setup.vdd), SWEEPS[name],
                     "let vout = v(xdut.outp) - v(xdut.outn)",
                     f"meas dc trip_{name} when vout=0",
                     f'echo "trip_{name}_v = $&trip_{name}"']

@@ -120,3 +120,14 @@ the test or run that covers the case today, or the part that will.
        re-centred gain there is 11.03 dB.
      - function_corners, preamp_gain, input_noise and the recovery rows at skewed_hot;
        ``make crossings`` records the other crossings in doc/crossings.md.
+   * - Found on the extracted core: the drawn trim DAC adds about 70 fF to each preamp output
+       (182 fF on the schematic, 259 fF extracted), so after -300 mV at code 0 the output
+       difference is still 58% off its final value 3 ns before the deciding edge at skewed_hot,
+       Vcm 0.35 V.
+     - medium
+     - None yet. Every first decision after a large input stays right, and the output
+       wiring was already cut from 85 to 54 fF (doc/notes/trimdac-output-wiring.md). The
+       settling target is printed as a stretch row until the DAC's output spines move to a
+       higher metal.
+     - recovery_decisions at every corner, both Vcm ends and codes 0, 32 and 63 on the
+       extracted core; recovery_settling (stretch).

@@ -10,14 +10,13 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-# drawn layers, from the kit's layer map
-ACTIV = (1, 0)
+from mos import ACTIV, METAL1, METAL2, NWELL, PSD
+
+# drawn layers beyond those we draw, from the kit's layer map
 NSD_BLOCK = (7, 21)
-PSD = (14, 0)
 IND = (27, 0)
-NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
-METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
+METALS = {"metal1": METAL1, "metal2": METAL2, "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
           "topmetal2": (134, 0)}
 
 LU_B_LIMIT = 20.0

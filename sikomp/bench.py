@@ -103,13 +103,17 @@ def deck(setup, title, body, logic=False):
     return "\n".join(lines)
 
 
-def dc_inputs(vid="vid"):
-    return [f"Vinp srcp 0 {{vcm + ({vid})/2}}", f"Vinn srcn 0 {{vcm - ({vid})/2}}"]
+def swept_inputs(sign=1):
+    """Inputs from a differential source Vvid that a DC analysis can sweep and `alter` can set."""
+    return ["Vcm cm 0 {vcm}", "Vvid vid 0 dc 0", f"Einp srcp cm vid 0 {0.5 * sign:g}", f"Einn srcn cm vid 0 {-0.5 * sign:g}"]
 
 
-def swept_inputs():
-    """Inputs from a differential source Vvid that a DC analysis can sweep."""
-    return ["Vcm cm 0 {vcm}", "Vvid vid 0 dc 0", "Einp srcp cm vid 0 0.5", "Einn srcn cm vid 0 -0.5"]
+def code_alters(code, vdd, half=0):
+    """Control lines that set fixture()'s trim sources to another code. Unlike alterparam, alter needs
+    no reset, which costs more than the analysis on the extracted core."""
+    if not 0 <= int(code) < 64 or half not in (0, 1):
+        raise ValueError(f"no trim code {code} with half {half}")
+    return [f"alter vtrim{bit} = {((int(code) >> bit) & 1) * vdd:g}" for bit in range(6)] + [f"alter vhalf = {half * vdd:g}"]
 
 
 def pwl_inputs(points, vcm):
@@ -120,16 +124,16 @@ def pwl_inputs(points, vcm):
     return [f"Vinp srcp 0 {side(1)}", f"Vinn srcn 0 {side(-1)}"]
 
 
-def fixture(inputs=None, clock=True, trim_code=None, half=0):
+def fixture(inputs=None, clock=True, trim_code=None, half=0, first_edge_ns=CLOCK_NS / 2):
     """The decks' fixture (supply, IREF, 1 kohm sources, the comparator) with inputs and a clock.
 
     trim_code None leaves trim5..trim0 and half to the logic; a number drives them from sources."""
     edge = f"{EDGE_PS}p"
     high_ns = CLOCK_NS / 2 - EDGE_PS / 1000
     lines = [f".include {FIXTURE}"]
-    lines += inputs or dc_inputs()
+    lines += inputs or swept_inputs()
     if clock:
-        lines.append(f"Vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_NS / 2:g}n {edge} {edge} {high_ns:g}n {CLOCK_NS:g}n)")
+        lines.append(f"Vclk clksrc 0 pulse(0 {{vdd}} {first_edge_ns:g}n {edge} {edge} {high_ns:g}n {CLOCK_NS:g}n)")
     else:
         lines.append("Vclk clksrc 0 0")
     if trim_code is not None:

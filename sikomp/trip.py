@@ -2,14 +2,18 @@
 
 import re
 
-# One rising edge at 10 ns decides. Precharge holds sn and rn high before it, so the SR latch start state is overwritten.
-SAMPLE_NS = 28
-STOP_NS = 30
+# One rising edge at 2 ns decides, and OUT is read 4 ns later. The operating point is taken with the clock
+# low, so the latch starts precharged and the preamp settled, and the SR latch start state is overwritten.
+FIRST_EDGE_NS = 2
+SAMPLE_NS = 6
+STOP_NS = 7
 
 
-def control(low_v, high_v, steps, vdd, parameter="vid", prefix="trip", max_step="100p"):
-    """ngspice control lines that bisect `parameter` between low_v and high_v, printing PREFIX_v at the end.
+def control(low_v, high_v, steps, vdd, source="vvid", prefix="trip", max_step="100p"):
+    """ngspice control lines that bisect the DC value of a differential input source between low_v and
+    high_v, printing PREFIX_v at the end. The source is set by alter, which needs no reset.
 
+    The deck's clock must rise first at FIRST_EDGE_NS (bench.fixture's first_edge_ns).
     A decision high means the comparator read the input as above its trip point, so the trip lies below.
     A trip point good to 0.1 mV needs a max_step of 20 ps (doc/notes/time-step.md)."""
     if not low_v < high_v or steps < 1:
@@ -19,8 +23,7 @@ set {prefix}_hi = {high_v:.9g}
 repeat {int(steps)}
   let {prefix}_mid = (${prefix}_lo + ${prefix}_hi) / 2
   set {prefix}_midv = "$&{prefix}_mid"
-  alterparam {parameter} = ${prefix}_midv
-  reset
+  alter {source} = ${prefix}_midv
   tran 0.1n {STOP_NS}n 0 {max_step}
   meas tran {prefix}_q find v(out) at={SAMPLE_NS}n
   if {prefix}_q > {vdd / 2:.6g}

@@ -8,8 +8,7 @@ STAND_IN = spice.ROOT / "tests/cases/trip_comparator.spice"
 def search(tmp_path, low, high, steps=12, vid_sign=1):
     setup = bench.standalone("typical", folder=tmp_path, vcm=0.25)
     setup.netlists, setup.top = [], STAND_IN
-    inputs = bench.dc_inputs("vid") if vid_sign > 0 else bench.dc_inputs("-vid")
-    body = ".param vid=0\n" + bench.fixture(inputs, trim_code=32)
+    body = bench.fixture(bench.swept_inputs(vid_sign), trim_code=32, first_edge_ns=trip.FIRST_EDGE_NS)
     body += ".control\n" + trip.control(low, high, steps, setup.vdd) + ".endc\n"
     return trip.parse(bench.run(setup, bench.deck(setup, "trip search test", body), "trip"))
 
@@ -37,3 +36,17 @@ def test_garbled_or_missing_result_fails():
         trip.parse("nothing here\n")
     with pytest.raises(ValueError):
         trip.control(0.01, -0.01, 10, 1.2)
+
+
+def test_code_alters_set_each_bit():
+    lines = bench.code_alters(37, 1.2, half=1)
+    assert lines == ["alter vtrim0 = 1.2", "alter vtrim1 = 0", "alter vtrim2 = 1.2", "alter vtrim3 = 0",
+                     "alter vtrim4 = 0", "alter vtrim5 = 1.2", "alter vhalf = 1.2"]
+    assert bench.code_alters(26, 1.08)[:6] == ["alter vtrim0 = 0", "alter vtrim1 = 1.08", "alter vtrim2 = 0",
+                                               "alter vtrim3 = 1.08", "alter vtrim4 = 1.08", "alter vtrim5 = 0"]
+
+
+@pytest.mark.parametrize("code, half", [(64, 0), (-1, 0), (32, 2)])
+def test_code_alters_refuse_codes_out_of_range(code, half):
+    with pytest.raises(ValueError):
+        bench.code_alters(code, 1.2, half)
