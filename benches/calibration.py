@@ -10,14 +10,15 @@ from sikomp import bench, measure, sequence, trip
 # seven halvings of +-2.5 mV leave 0.04 mV; a residual beyond the window reads as its end and fails
 SEARCH_V = 2.5e-3
 STEPS = 7
-CALIBRATION_EDGES = 66
+# the first edge after the longest allowed search (64 cycles from reset release)
+CALIBRATION_EDGES = 65
 
 
 def main():
     setup = bench.setup_from_environment()
     stop = sequence.edge(CALIBRATION_EDGES)
     _, waves = bench.whole_circuit(setup, "calibration from reset", [(0.0, 0.0)], stop, "calibration",
-                                   max_step="50p")
+                                   max_step="200p", decision_step=50e-12)
     t, vdd = waves["time"], setup.vdd
     done_at, code, half = sequence.calibrated(t, waves, vdd, stop - 1e-9)
     print(f"trim_code = {code}")

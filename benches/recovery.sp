@@ -40,7 +40,14 @@ foreach code 0 32 63
   alter vtrim2 dc = $&bit2
   alter vtrim1 dc = $&bit1
   alter vtrim0 dc = $&bit0
-  dc vvid -0.1 0.1 0.001
+  set window = "-0.02 0.02"
+  if $code = 0
+    set window = "0.012 0.1"
+  end
+  if $code = 63
+    set window = "-0.1 -0.012"
+  end
+  dc vvid $window 0.001
   let vout = v(xdut.outp) - v(xdut.outn)
   meas dc trip_v when vout=0
   echo "trip_code{$code}_v = $&trip_v"

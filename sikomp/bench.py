@@ -147,15 +147,33 @@ def run(setup, text, name="run"):
     return spice.run(text, setup.folder, name)
 
 
-def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells=False, max_step="100p"):
+def decision_steps(stop_s, step_s, window_s=2e-9):
+    """A bench source, loaded by a resistor and by nothing of the IP, whose corners every step_s in the
+    window after each rising clock edge are breakpoints of the transient. It holds the time step at
+    step_s where the latch decides and lets the rest of the cycle take longer steps."""
+    count = int(round(window_s / step_s))
+    points, edge = [], sequence.FIRST_EDGE_S
+    while edge < stop_s:
+        points += [(edge + k * step_s, k % 2) for k in range(count + 1)]
+        edge += sequence.PERIOD_S
+    pairs = " ".join(f"{time:.6g} {value}" for time, value in [(0.0, 0)] + points)
+    return f"Vsteps steps 0 pwl({pairs})\nRsteps steps 0 1meg\n"
+
+
+def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells=False, max_step="100p",
+                  decision_step=None):
     """The comparator with the calibration logic in the loop, from reset, on a PWL differential input.
 
     The logic runs through d_cosim, or as the kit's standard cells in transistors with cells=True.
     max_step bounds the time step: a decision a fraction of a millivolt from the trip point needs 20 ps,
     because 100 ps moves trip points by up to 0.3 mV (doc/notes/time-step.md).
+    decision_step, where given, holds the step there for 2 ns after each rising edge, and max_step then
+    bounds it only in the rest of the cycle.
     Returns the log's figures and a dict of waveforms on one time axis, resampled every 100 ps."""
     body = fixture(pwl_inputs(points, setup.vcm))
     body += sequence.reset_source(setup.vdd) + "\nVcal cal 0 0\n"
+    if decision_step is not None:
+        body += decision_steps(stop_s, decision_step)
     logic = "sikomp_cal_cells" if cells else "sikomp_cal_logic"
     body += f"Xlogic vdd 0 clk rst_n cal out trim5 trim4 trim3 trim2 trim1 trim0 half done {logic}\n"
     if cells:

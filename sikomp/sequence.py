@@ -5,7 +5,7 @@ import numpy as np
 PERIOD_S = 20e-9
 FIRST_EDGE_S = 10e-9
 RESET_RELEASE_S = 25e-9
-STIMULUS_EDGE = 70          # first edge after the longest allowed calibration (64 cycles)
+STIMULUS_EDGE = 65          # first edge after the longest allowed calibration (64 cycles)
 INPUT_LAG_S = 1e-9          # inputs move this long after a rising edge
 SAMPLE_LAG_S = 15e-9        # OUT is read this long after the edge that decided it
 

@@ -2,7 +2,7 @@
 
 Sikomp is a clocked comparator for the analog-comparator peripheral of a microcontroller on IHP SG13G2. It runs from 1.2 V (1.08 to 1.32 V) at a 50 MHz clock, over -40 to 85 C and an input common mode of 0.15 to 0.35 V, and trims its own input offset with a 6-bit current DAC and a successive-approximation search in SystemVerilog.
 
-The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diode-connected sg13_lv_pmos loads each have their bulk tied to their own source, and the loads run at the pair's current density, so the pair's Vsd equals the input common mode and the gain is set by a current ratio of like parts. An NMOS StrongARM latch decides on the clock's rising edge and a NAND SR latch holds the decision.
+The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diode-connected sg13_lv_pmos loads each have their bulk tied to their own source, and the loads run near the pair's current density, so the pair's Vsd follows the input common mode and the gain is set by a current ratio of like parts. A clamp of two NMOS followers, biased from a replica of the load, holds an output that a large input starves about 150 mV below its quiescent level, so the next small input is decided right. An NMOS StrongARM latch decides on the clock's rising edge and a NAND SR latch holds the decision. The preamp, the latch and the trim DAC are drawn, and the benches simulate their extracted netlists.
 
 ```
             +-------------------- pbias ------------------+
@@ -10,12 +10,14 @@ The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diod
             +------+             v                          v
   INP --1k-->  +----------+  outp/outn  +-----------+  sn/rn  +-----------+
   INN --1k-->  |  preamp  |------------>| StrongARM |-------->| NAND SR   |---> OUT
-               | PMOS only|<--+         |   latch   |         |  latch    |
-               +----------+   |         +-----------+         +-----------+
-                          +---------+        ^ CLK                  |
-                          | trim DAC|<-- trim[5:0], half            v
-                          +---------+        calibration logic <----+  (DONE)
-                                             ^ CLK  RST_N  CAL
+               | PMOS only|<--+--+      |   latch   |         |  latch    |
+               +----------+   |  |      +-----------+         +-----------+
+                              | +-------+    ^ CLK                  |
+                              | | clamp |<-- pbias                   |
+                              | +-------+                           |
+                          +---------+                               v
+                          | trim DAC|<-- trim[5:0], half   calibration logic  (DONE)
+                          +---------+                       ^ CLK  RST_N  CAL
 ```
 
 ## Results
@@ -49,7 +51,7 @@ The gain per corner, at Vcm 0.15 and 0.35 V, is 11.38 and 12.42 dB at typical, 1
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | input | comparator inputs, 0.15 to 0.35 V common mode |
 | CLK | input | 50 MHz; the latch decides on the rising edge and precharges while CLK is low |
-| IREF | input | 5 uA drawn out of the pin by the user (it is the gate of the PMOS bias mirror) |
+| IREF | input | 5 uA drawn out of the pin by the user (it is the gate of the PMOS bias mirror); apply it at least 3 us before RST_N is released, because the decoupled bias lines settle in about 2.5 us |
 | RST_N | input | asynchronous reset, active low; a calibration starts when it is released |
 | CAL | input | a rising edge starts a calibration |
 | OUT | output | decision of the last rising clock edge, held by the SR latch |
@@ -62,27 +64,32 @@ During calibration both inputs must be tied to the same node (the microcontrolle
 
 ## Commands
 
-The project needs the tools on the machine (ngspice 45, Verilator, Icarus Verilog, Yosys, the IHP kit under $PDK_ROOT) and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the tools on the machine (ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout, Magic, netgen, the IHP kit under $PDK_ROOT) and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole comparator at transistor level with the calibration logic in the loop (d_cosim with Verilator) and prints correct_pct, the final trim code, the cycles and the supply current; `make sim CORNER=slow TEMP=85 VDD=1.08 VCM=0.15 SEED=3` picks a process, temperature, supply, common mode and mismatch seed |
-| `make check` | builds everything from source, runs the tests (pytest) and `signoff run` on each configuration in signoff/ |
+| `make check` | builds everything from source (tables, sizes, cosim library, cell netlist, layout), runs the tests (pytest) and `make rules`, then `signoff run` on each configuration in signoff/ |
 | `make tables` | sweeps sg13_lv_pmos and sg13_lv_nmos and writes the gm/ID and delay tables under build/tables/ |
 | `make size` | prints every device's size from the tables and design/targets.toml; tests/test_sizing.py holds the circuits to it |
 | `make vcm-sweep` | records the preamp gain from 0.10 to 0.40 V common mode at slow_hot in doc/vcm-sweep.md |
+| `make layout` | draws the preamp, latch and trim DAC into build/gds/ (one gdstk script per block in layout/); `signoff run signoff/preamp.toml` (and latch, trimdac) runs KLayout's DRC, Magic and netgen's LVS, the extraction and the block's row on it |
+| `make rules` | measures LU.b and the wide-metal spacing on the three GDS files with our own script (layout/rules.py), besides the kit's deck |
+| `make pictures` | writes doc/layout-*.png from the GDS files |
+| `make crossings` | runs each block's shortest bench and the function bench at the crossings that are no corner, on the schematic, and records doc/crossings.md (about an hour on 3 cores; `JOBS=N` sets the parallel runs) |
 
-`make layout` and `make model` are not built yet (signoff/pending). On a fresh machine `make sim` and `make check` are all the set-up: both install the Python packages of requirements.txt (numpy, scipy, pytest, gdstk, matplotlib) first. .ci/run installs them too and then calls `make check`.
+`make model` is not built yet (signoff/pending). On a fresh machine `make sim` and `make check` are all the set-up: both install the Python packages of requirements.txt (numpy, scipy, pytest, gdstk, matplotlib) first. .ci/run installs them too and then calls `make check`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit per block, and sikomp.spice, the top that wires them |
+| circuits/ | one hand-written SPICE subcircuit per block (trimdac.spice is written by trimdac.py), and sikomp.spice, the top that wires them |
+| layout/ | one gdstk script per drawn block, the shared device primitives (mos.py), the LU.b and wide-metal script and the picture script |
 | rtl/, tb/ | the calibration logic, its cosim wrapper and cell netlist script, its self-checking bench and its reset test |
 | benches/ | the ngspice decks and the bench commands that signoff runs, and the latch's design decks in benches/dev/ |
 | sikomp/ | the Python shared by the benches: model header, fixture, trip search, noise integration |
 | design/ | device tables and the sizing script |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | the design review table, design notes and recorded sweeps |
-| tests/ | pytest, with tests/cases (our own inputs) and tests/fixtures (files from elsewhere) |
+| signoff/ | the configurations (sikomp.toml for the whole circuit, preamp.toml, latch.toml and trimdac.toml for the drawn blocks), the locked limits copies and the pending list |
+| doc/ | the design review table, design notes, recorded sweeps and crossings, and the layout pictures |
+| tests/ | pytest, with tests/cases (our own inputs), tests/fixtures (files from elsewhere) and tests/faults (the planted faults) |

@@ -7,6 +7,6 @@ The benches therefore bound the step by what each figure needs:
 | Run | Largest step | Why |
 |---|---|---|
 | residual trip search (calibration bench) | 20 ps | the residual row is 1.5 mV against a half step of 0.6 to 0.8 mV |
-| calibration from reset (calibration bench) | 50 ps | the votes near the final code; a 20 ps run of the whole search took over 10 CPU minutes |
+| calibration from reset (calibration bench) | 50 ps for 2 ns after each rising edge, 200 ps elsewhere | the votes near the final code; a 20 ps run of the whole search took over 10 CPU minutes (ci-time-extracted-core.md) |
 | offset trip search, function bench | 100 ps | limits of 25 mV and decisions at 5 mV |
 | supply bench (logic in transistors) | 500 ps | no decision near its trip point is judged |
