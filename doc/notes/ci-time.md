@@ -1,18 +1,19 @@
 # CI time
 
-One run of .ci/run on a clean clone, 8 cores, 2026-12-25, took 25 min 42 s of wall time and 177 min of CPU. pytest took 30 s and the build of tables, cosim library and cell netlist about a minute. `signoff run signoff/sikomp.toml` gave SIGNOFF OPEN, and report.json gives 1,488 s for its spec check, which runs every bench. The benches themselves, timed from their run folders by benches/bench_times.py (eight runs share the cores, so each run is slower than it would be alone), are below.
+One run of .ci/run on a clean clone, 8 cores, 2026-12-25, took 27 min 15 s of wall time and 197 min of CPU, with the preamp, latch and trim DAC extracted in every bench. pytest took 25 s and the build of tables, sizes, cosim library, cell netlist and layout about a minute. The three drawn blocks took 20 to 40 s each (DRC 7 to 10 s). `signoff run signoff/sikomp.toml` gave SIGNOFF OPEN, with 1,534 s for its spec check, which runs every bench. The benches themselves, timed from their run folders by benches/bench_times.py (eight runs share the cores, so each run is slower than it would be alone), are below.
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) |
 |---|---|---|---|
-| calibration | 16 | 3366 | 239 |
-| delay | 5 | 156 | 35 |
-| function | 4 | 773 | 199 |
-| gain | 8 | 10 | 2 |
-| logic | 1 | 25 | 25 |
-| noise | 8 | 14 | 2 |
-| offset | 160 | 4712 | 45 |
-| supply | 1 | 184 | 184 |
-| trim | 160 | 1412 | 14 |
-| all | | 10652 | |
+| calibration | 16 | 4424 | 288 |
+| delay | 5 | 206 | 42 |
+| function | 5 | 2048 | 422 |
+| gain | 10 | 21 | 3 |
+| logic | 1 | 28 | 28 |
+| noise | 10 | 25 | 3 |
+| offset | 160 | 2219 | 17 |
+| recovery | 10 | 1605 | 182 |
+| supply | 1 | 228 | 228 |
+| trim | 160 | 805 | 8 |
+| all | | 11609 | |
 
-The plan's estimate was about 7,650 CPU seconds. The offset bench costs most, 160 trip searches of 12 decisions each. The calibration bench is next, because its whole search runs at a 50 ps step and its residual search at 20 ps (time-step.md). No planted faults run yet, and they will add the reruns of their rows.
+The first run with the extracted core took 61.7 minutes; ci-time-extracted-core.md has why and what brought it down. The planted fault of signoff/sikomp.toml reruns preamp_gain at five corners and two common modes (7 s).
