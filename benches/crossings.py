@@ -26,10 +26,6 @@ BENCHES = [
 ]
 
 
-def figures_of(text):
-    return spice.values(text)
-
-
 def run_one(job):
     """One bench at one crossing and common mode: its figures, or the reason it failed."""
     corner, vcm, name, source, post = job
@@ -38,20 +34,20 @@ def run_one(job):
         setup = bench.standalone(corner, folder=folder)
         if source.endswith(".sp"):
             text = bench.plain_deck(setup, ROOT / source, vcm=vcm)
-            figures = figures_of(bench.run(setup, text, "run"))
+            figures = spice.values(bench.run(setup, text, "run"))
             if post:
                 env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(setup.vdd), PYTHONPATH=str(ROOT))
                 done = subprocess.run([sys.executable, "-m", post], cwd=ROOT, env=env, capture_output=True, text=True)
                 if done.returncode:
                     raise RuntimeError(f"{post}: {done.stderr.strip().splitlines()[-1:]}")
-                figures.update(figures_of(done.stdout))
+                figures.update(spice.values(done.stdout))
         else:
             command = [sys.executable, "-m", source, "--corner", corner, "--vcm", str(vcm), "--folder", str(folder)]
             done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                                   capture_output=True, text=True)
             if done.returncode:
                 raise RuntimeError(f"{source}: {done.stderr.strip().splitlines()[-1:]}")
-            figures = figures_of(done.stdout)
+            figures = spice.values(done.stdout)
         return job, figures, None
     except Exception as error:  # a failed run is recorded in the table, not dropped
         return job, {}, f"{type(error).__name__}: {error}"[:200]

@@ -1,4 +1,4 @@
-* Sikomp analog top: bias, preamp, trim DAC, StrongARM latch and SR latch
+* Sikomp analog top: bias, preamp, output clamp, trim DAC, StrongARM latch and SR latch
 
 .subckt sikomp_analog vdd vss inp inn clk iref out outb trim5 trim4 trim3 trim2 trim1 trim0 half
 Xbias vdd vss iref nbias bias
