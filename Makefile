@@ -69,7 +69,7 @@ test: all
 
 signoff: all
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
-	@echo "== preamp gain at every corner and trim reach at fast_cold, schematic"
+	@echo "== preamp gain at every corner and trim reach at fast_cold, extracted core"
 	@grep -E '^preamp_gain,|^trim_range,fast_cold' build/signoff/sikomp/spec/values.csv
 
 JOBS ?= 2

@@ -50,3 +50,12 @@ def test_code_alters_set_each_bit():
 def test_code_alters_refuse_codes_out_of_range(code, half):
     with pytest.raises(ValueError):
         bench.code_alters(code, 1.2, half)
+
+
+def test_decision_steps_mark_two_ns_after_each_rising_edge():
+    line = bench.decision_steps(50e-9, 0.5e-9).splitlines()[0]
+    numbers = [float(x) for x in line[line.index("(") + 1:line.index(")")].split()]
+    times, values = numbers[0::2], numbers[1::2]
+    # edges at 10 and 30 ns, five corners each from the edge to 2 ns after it
+    assert times == pytest.approx([0, 10e-9, 10.5e-9, 11e-9, 11.5e-9, 12e-9, 30e-9, 30.5e-9, 31e-9, 31.5e-9, 32e-9])
+    assert values[1:6] == [0, 1, 0, 1, 0]
