@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 COSIM_SO := build/cosim/sikomp_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables size cosim logic-cells layout rules pictures sim vcm-sweep crossings check test signoff clean
+.PHONY: all deps tables size cosim logic-cells layout rules pictures sim vcm-sweep model crossings check test signoff clean
 
 all: size cosim logic-cells layout
 
@@ -47,6 +47,9 @@ layout: deps $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/mos.py
 	$(PYTHON) layout/$*.py
 
+# the layout reads the DAC's constants and switch controls from its schematic generator
+build/gds/trimdac.gds: circuits/trimdac.py
+
 # LU.b and the wide-metal spacing, measured by our own script as well as by the kit's deck
 rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUT_BLOCKS:%=build/gds/%.gds)
@@ -73,6 +76,11 @@ signoff: all
 	@grep -E '^preamp_gain,|^trim_range,fast_cold' build/signoff/sikomp/spec/values.csv
 
 JOBS ?= 2
+MODEL_SAMPLES ?= 8
+
+# the model fitted on MODEL_SAMPLES mismatch samples of the schematic, then 10,000 model parts
+model: deps
+	$(PYTHON) -m model --corner $(CORNER) --vcm $(VCM) --samples $(MODEL_SAMPLES) --jobs $(JOBS)
 
 crossings: deps cosim
 	$(PYTHON) -m benches.crossings --jobs $(JOBS) > build/crossings.md

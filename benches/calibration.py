@@ -1,10 +1,13 @@
-"""Calibration from reset with the logic in the loop, then the residual offset at the code it found.
+"""Calibration from reset with the logic in the loop, then the residual offset at the code it found,
+and the model's residual at that code from parameters fitted on the same netlist and mismatch sample.
 
 The residual is a trip search with the trim code and half unit held by sources on the same netlist,
-so it sees the same mismatch sample as the calibration run."""
+so it sees the same mismatch sample as the calibration run. The model is evaluated at the transistors'
+final code and half state, because two right searches can end one code apart."""
 
 import sys
 
+from model import equations, fit
 from sikomp import bench, measure, sequence, trip
 
 # seven halvings of +-2.5 mV leave 0.04 mV; a residual beyond the window reads as its end and fails
@@ -25,12 +28,27 @@ def main():
     print(f"half_state = {half}")
     print(f"cycles = {measure.cycles(sequence.RESET_RELEASE_S, done_at, sequence.PERIOD_S)}")
 
+    # model parameters, then the residual, in one session on the calibration run's netlist and sample;
+    # the searches run at the fit's tighter reltol (model/fit.py)
     body = bench.fixture(bench.swept_inputs(), trim_code=code, half=half, first_edge_ns=trip.FIRST_EDGE_NS)
-    body += ".control\n" + trip.control(-SEARCH_V, SEARCH_V, STEPS, vdd, max_step="20p") + ".endc\n"
-    residual, at_end = trip.parse(bench.run(setup, bench.deck(setup, "residual offset", body), "residual"))
+    body += fit.TEST_SOURCE
+    control = fit.control(vdd) + "\n".join(bench.code_alters(code, vdd, half)) + "\n"
+    control += trip.control(-SEARCH_V, SEARCH_V, STEPS, vdd, max_step="20p")
+    log = bench.run(setup, bench.deck(setup, "model parameters and residual offset", body + f".control\n{control}.endc\n"),
+                    "residual")
+    residual, at_end = trip.parse(log)
     if at_end:
         print(f"# the trip point lies at an end of the +-{SEARCH_V * 1e3:g} mV search, so the residual is at least that")
     print(f"residual_mv = {residual * 1e3:.4f}")
+
+    parameters = fit.from_run(log, setup.folder)
+    print("\n".join(fit.report(parameters)))
+    own_code, own_half = equations.search(parameters)
+    print(f"model_trim_code = {own_code}")
+    print(f"model_residual_own_code_mv = {equations.trip_point(parameters, own_code, own_half) * 1e3:.4f}")
+    model_residual = equations.trip_point(parameters, code, half)
+    print(f"model_residual_mv = {model_residual * 1e3:.4f}")
+    print(f"model_error_mv = {abs(model_residual - residual) * 1e3:.4f}")
     return 0
 
 

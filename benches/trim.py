@@ -6,8 +6,8 @@ from sikomp import bench, measure
 
 CODES = {"low": 0, "mid": 32, "high": 63}
 # Windows of 1 mV points around each trip point; a trip point outside its window prints nothing and fails.
-# The reach is about 35 to 50 mV and the untrimmed offset a few millivolts.
-SWEEPS = {"low": "dc vvid 0.012 0.1 0.001", "mid": "dc vvid -0.02 0.02 0.001", "high": "dc vvid -0.1 -0.012 0.001"}
+# The reach is about 35 to 50 mV, and the mid window covers the +-25 mV that the untrimmed offset may take.
+SWEEPS = {"low": "dc vvid 0.012 0.1 0.001", "mid": "dc vvid -0.04 0.04 0.001", "high": "dc vvid -0.1 -0.012 0.001"}
 
 
 def main():

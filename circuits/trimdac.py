@@ -9,6 +9,8 @@ HALF_W = "0.51u"
 SWITCH = "w=0.3u l=0.13u ng=1 m=1"
 BLEED_UNITS = 32
 BITS = [5, 4, 3, 2, 1, 0]
+# switch controls of each group of units, read by the layout script too
+CONTROLS = {5: "trim5", 4: "trim4", 3: "trim3", 2: "trim2", 1: "trim1", 0: "trim0", "half": "half"}
 
 
 def text():
@@ -50,8 +52,8 @@ def text():
     lines += ["", "* steering: a set bit sinks its units from outn, a clear bit from outp"]
     for bit in BITS:
         for index in range(2 ** bit):
-            lines.append(f"XU{bit}_{index} outp outn nbias trim{bit}_d trim{bit}_b vss trimunit")
-    lines.append("XUH outp outn nbias half_d half_b vss trimhalf")
+            lines.append(f"XU{bit}_{index} outp outn nbias {CONTROLS[bit]}_d {CONTROLS[bit]}_b vss trimunit")
+    lines.append(f"XUH outp outn nbias {CONTROLS['half']}_d {CONTROLS['half']}_b vss trimhalf")
     lines += [".ends trimdac", ""]
     return "\n".join(lines)
 

@@ -170,7 +170,7 @@ def tap(x, row, depth, net, track_x):
 
 
 def control_name(role, kind):
-    return f"{'half' if role[0] == 'half' else f'trim{role[1]}'}_{kind}"
+    return f"{schematic.CONTROLS['half' if role[0] == 'half' else role[1]]}_{kind}"
 
 
 def column_nets(column):
@@ -191,11 +191,15 @@ control_x = {}
 for column in range(COLUMNS):
     roles = {role for (_, where), role in ROLES.items() if where == column and role and role[0] != "bleed"}
     _, kinds = column_nets(column)
-    for index, role in enumerate(sorted(roles, key=lambda role: -role[1] if role[0] == "unit" else 1)):
+    tracks = []
+    for role in sorted(roles, key=lambda role: -role[1] if role[0] == "unit" else 1):
+        if control_name(role, "d") not in tracks:
+            tracks.append(control_name(role, "d"))
+    for index, net in enumerate(tracks):
         offset = snap((index + 1) * TRACK_PITCH)
         assert middle - offset - gap_x[0] >= OUT_CLEAR, f"column {column} is full"
-        control_x[(column, control_name(role, kinds[0]))] = snap(column_x(column) + middle - offset)
-        control_x[(column, control_name(role, kinds[1]))] = snap(column_x(column) + middle + offset)
+        control_x[(column, net[:-1] + kinds[0])] = snap(column_x(column) + middle - offset)
+        control_x[(column, net[:-1] + kinds[1])] = snap(column_x(column) + middle + offset)
 
 taps = {}
 edge_left = snap(column_x(-1) - TIE_GAP - CONTACTED)

@@ -104,8 +104,8 @@ def deck(setup, title, body, logic=False):
 
 
 def swept_inputs(sign=1):
-    """Inputs from a differential source Vvid that a DC analysis can sweep and `alter` can set."""
-    return ["Vcm cm 0 {vcm}", "Vvid vid 0 dc 0", f"Einp srcp cm vid 0 {0.5 * sign:g}", f"Einn srcn cm vid 0 {-0.5 * sign:g}"]
+    """Inputs from a differential source Vvid that a DC analysis can sweep, `alter` can set and .noise can refer to."""
+    return ["Vcm cm 0 {vcm}", "Vvid vid 0 dc 0 ac 1", f"Einp srcp cm vid 0 {0.5 * sign:g}", f"Einn srcn cm vid 0 {-0.5 * sign:g}"]
 
 
 def code_alters(code, vdd, half=0):

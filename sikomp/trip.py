@@ -7,20 +7,32 @@ import re
 FIRST_EDGE_NS = 2
 SAMPLE_NS = 6
 STOP_NS = 7
+# Near its trip point the latch's decision is no monotonic function of the input over a band of up to
+# 0.7 mV at reltol 1e-4 (slow_hot, extracted core), and of about 0.25 mV at 1e-5, which 1e-6 leaves as
+# it is. Searches that must agree to a fraction of a millivolt set this first (doc/notes/model.md).
+RELTOL = 1e-5
 
 
-def control(low_v, high_v, steps, vdd, source="vvid", prefix="trip", max_step="100p"):
+def control(low_v, high_v, steps, vdd, source="vvid", prefix="trip", max_step="100p", centre=None):
     """ngspice control lines that bisect the DC value of a differential input source between low_v and
     high_v, printing PREFIX_v at the end. The source is set by alter, which needs no reset.
 
     The deck's clock must rise first at FIRST_EDGE_NS (bench.fixture's first_edge_ns).
     A decision high means the comparator read the input as above its trip point, so the trip lies below.
-    A trip point good to 0.1 mV needs a max_step of 20 ps (doc/notes/time-step.md)."""
+    A trip point good to 0.1 mV needs a max_step of 20 ps (doc/notes/time-step.md).
+    centre, where given, names an ngspice variable (set, not let) holding a voltage, and the window
+    then runs from centre + low_v to centre + high_v."""
     if not low_v < high_v or steps < 1:
         raise ValueError("bisection needs low < high and at least one step")
-    return f"""set {prefix}_lo = {low_v:.9g}
-set {prefix}_hi = {high_v:.9g}
-repeat {int(steps)}
+    if centre is None:
+        window = f"set {prefix}_lo = {low_v:.9g}\nset {prefix}_hi = {high_v:.9g}\n"
+        bounds = f"{low_v:.9g} {high_v:.9g}"
+    else:
+        window = (f"let {prefix}_low = ${centre} + ({low_v:.9g})\nlet {prefix}_high = ${centre} + ({high_v:.9g})\n"
+                  f'set {prefix}_lo = "$&{prefix}_low"\nset {prefix}_hi = "$&{prefix}_high"\n'
+                  f'set {prefix}_low_end = "$&{prefix}_low"\nset {prefix}_high_end = "$&{prefix}_high"\n')
+        bounds = f"${prefix}_low_end ${prefix}_high_end"
+    return window + f"""repeat {int(steps)}
   let {prefix}_mid = (${prefix}_lo + ${prefix}_hi) / 2
   set {prefix}_midv = "$&{prefix}_mid"
   alter {source} = ${prefix}_midv
@@ -34,7 +46,7 @@ repeat {int(steps)}
 end
 let {prefix}_final = (${prefix}_lo + ${prefix}_hi) / 2
 echo "{prefix}_v = $&{prefix}_final"
-echo "{prefix}_bounds = {low_v:.9g} {high_v:.9g} {int(steps)}"
+echo "{prefix}_bounds = {bounds} {int(steps)}"
 """
 
 

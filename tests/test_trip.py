@@ -59,3 +59,15 @@ def test_decision_steps_mark_two_ns_after_each_rising_edge():
     # edges at 10 and 30 ns, five corners each from the edge to 2 ns after it
     assert times == pytest.approx([0, 10e-9, 10.5e-9, 11e-9, 11.5e-9, 12e-9, 30e-9, 30.5e-9, 31e-9, 31.5e-9, 32e-9])
     assert values[1:6] == [0, 1, 0, 1, 0]
+
+
+def test_window_about_a_centre_variable(tmp_path):
+    setup = bench.standalone("typical", folder=tmp_path, vcm=0.25)
+    setup.netlists, setup.top = [], STAND_IN
+    body = bench.fixture(bench.swept_inputs(), trim_code=32, first_edge_ns=trip.FIRST_EDGE_NS)
+    control = "set centre = -0.004\n" + trip.control(0.005, 0.009, 10, setup.vdd, centre="centre")
+    log = bench.run(setup, bench.deck(setup, "trip search test", body + f".control\n{control}.endc\n"), "trip")
+    value, at_end = trip.parse(log)
+    assert value == pytest.approx(3.3e-3, abs=0.01e-3)
+    assert not at_end
+    assert "trip_bounds = 0.001 0.005 10" in log

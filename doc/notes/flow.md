@@ -1,0 +1,49 @@
+# Calibration logic in the OpenROAD flow
+
+The calibration logic (module sikomp_cal) goes through the stock ORFS flow of the ihp-sg13g2 platform with its sg13g2_stdcell cells. `python3 -m flow.run` runs the stages synth, floorplan, place, cts, route and finish, one `make -C $FLOW_HOME` each, in `$SIGNOFF_DIR/orfs` (build/flow/orfs when it is run by hand). It then counts the routing violations and times the routed netlist with OpenSTA, once at the slow Liberty corner (1.08 V, 125 C) and once at the fast one (1.32 V, -40 C). Each session reads one Liberty file, 6_final.v, 6_final.spef and our SDC, propagates the clock and derates cell and net delays by 5% both ways. The platform's SPEF has one RC model, so both corners use the same nominal parasitics.
+
+The flow keeps its stock scripts. The configuration sets both Liberty corners for repair with a hold margin of 0.1 ns, a clock tree of at most eight sinks per buffer, routing tracks on the cells' own grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5) with a layer adjustment of 0.3, and fill without decaps. The stock repair after the clock tree is enough here, because the SDC times the ports against the clock at the pin and needs no port budget from the tree.
+
+## Constraints
+
+| Port | Constraint | Why |
+|---|---|---|
+| clk | 20 ns period | 50 MHz |
+| dec | input delay 0 ns (min) to 4.0 ns (max) | the SR latch holds the decision a decision delay after the rising edge, at most 4 ns, and hold takes no credit for it |
+| rst_n, cal | max delay 10 ns, no hold check | asynchronous, each meets a two-flop synchronizer first |
+| trim, half, done | output delay 18 ns (max), 0 ns (min) | the trim DAC settles in the rest of the cycle, and done is read at the next edge |
+
+Inputs are driven by an sg13g2_buf_2 and every output carries 20 fF.
+
+## Results
+
+One run on 2 cores gave the figures below (the flow is deterministic, and a second run through `signoff sim` gave the same).
+
+| Figure | Value |
+|---|---|
+| Routing violations | 0 |
+| Setup slack, slow corner | 1.160 ns |
+| Hold slack, slow corner | 0.232 ns |
+| Setup slack, fast corner | 1.645 ns |
+| Hold slack, fast corner | 0.089 ns |
+| Standard cells (without fill) | 130, of which 27 flops |
+| Cell area | 2,299 um2 |
+
+The worst setup path is an output: done to the half port, 0.84 ns after the edge against the 2 ns that the SDC allows. Paths from dec keep more than 15 ns and paths between flops more than 18 ns at the slow corner. The worst hold path at both corners runs from dec through its input buffer and three gates to ones[0], with the clock 0.14 ns late at that flop at the fast corner. The hops between the synchronizer flops follow at 0.30 ns (slow) and 0.13 ns (fast). Setup here includes the recovery checks of the flops' asynchronous resets and the max delay on rst_n and cal, and hold includes the removal checks. The flow's own final report lists no slew, capacitance or fanout violation at either corner, so the clock tree keeps to the Liberty fanout limit of 8.
+
+## Run time
+
+Wall time on 2 cores, as printed by the script:
+
+| Stage | Time (s) |
+|---|---|
+| synth | 7 |
+| floorplan | 9 |
+| place | 11 |
+| cts | 9 |
+| route | 36 |
+| finish | 14 |
+| two OpenSTA sessions | about 1 |
+| whole run | 88 |
+
+The sign-off bench allows 15 minutes, and the script stops any stage after 10 minutes and any OpenSTA session after 5 as a guard against a hang.
