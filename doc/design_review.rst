@@ -44,13 +44,17 @@ the test or run that covers the case today, or the part that will.
    * - When the model and the transistors settle on adjacent codes their residuals differ by a
        whole step, over the 0.8 mV of the agreement row.
      - high
-     - The model evaluates its residual at the transistors' final code and half state.
-     - Not built yet: the model (signoff/pending).
+     - The model evaluates its residual at the transistors' final code and half state, and
+       prints its own code apart (model/equations.py, benches/calibration.py).
+     - tests/test_model.py: an offset 0.02 mV below a code boundary with gm_in 1% high sends
+       the model's own search a code away, and at the transistors' code it stays within
+       0.05 mV. model_agreement at every calibration condition; slow_hot sample 2 at Vcm
+       0.15 V is such a case (codes 31 and 30, 0.096 mV).
    * - The trim weight Iu / gm_in moves by about 20% over temperature, so the reach is smallest
        when cold and the step largest when hot.
      - medium
      - Reach sized for the cold end, half-unit rounding for the hot end.
-     - trim_range at fast_cold and slow_hot; the drift bench is not built yet.
+     - trim_range at fast_cold and slow_hot; the offset_drift stretch row (benches/drift.py).
    * - RST_N held low while CLK is stopped never resets a synchronous design, and RST_N or CAL
        edges near a clock edge can release flops in different cycles.
      - medium
@@ -131,3 +135,22 @@ the test or run that covers the case today, or the part that will.
        higher metal.
      - recovery_decisions at every corner, both Vcm ends and codes 0, 32 and 63 on the
        extracted core; recovery_settling (stretch).
+   * - Found in the model's runs: near its trip point the latch's decision is not monotonic in
+       the input over a band of up to 0.7 mV at reltol 1e-4, and the half unit moved the
+       clocked trip point by about 0.15 mV where it moved the DC one by 0.75 mV (slow_hot,
+       Vcm 0.15 V, extracted core). The first model, anchored at the reset code with the half
+       unit off, was 1.1 to 1.2 mV off the transistors there.
+     - high
+     - The model's offset is taken with the half unit on, the state every calibration ends in,
+       and every search that must agree to a fraction of a millivolt runs at reltol 1e-5,
+       where the band is about 0.25 mV (doc/notes/model.md). The weak half unit is not
+       explained yet.
+     - model_agreement at every calibration condition, on the extracted core.
+   * - CI time: the model's block runs, the drift bench and the logic flow add about 2,000 s of
+       bench time to a run that already took 27 to 29 minutes.
+     - medium
+     - The block runs share the residual search's session, the drift bench runs one
+       calibration and three searches in one session a sample, and the DAC fault is planted in
+       the trim DAC's own configuration, where its row runs eight times instead of 160.
+     - doc/notes/ci-time.md, from the last whole run.
+

@@ -18,7 +18,7 @@ from sikomp import bench, spice, trip
 ROOT = spice.ROOT
 PARTS = 10_000
 SEED = 2026
-OVERDRIVES_V = np.geomspace(0.1e-3, 5e-3, 18)
+OVERDRIVES_V = np.geomspace(0.1e-3, 2e-3, 14)
 
 
 def fit_sample(job):
@@ -38,20 +38,20 @@ def plot(residuals, rates, title, folder):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 4.2), dpi=100)
     axis.hist(residuals * 1e3, bins=60, color="tab:blue")
     axis.set_xlabel("residual offset (mV)")
     axis.set_ylabel(f"parts of {len(residuals):,}")
-    axis.set_title(f"Residual after calibration, model\n{title}", fontsize=9)
+    axis.set_title(f"Residual after calibration, from the model\n{title}", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "model-residual.png")
 
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 4.2), dpi=100)
     axis.loglog(OVERDRIVES_V * 1e3, rates, marker="o", markersize=3)
     axis.set_xlabel("overdrive (mV)")
     axis.set_ylabel("chance of a wrong decision")
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title(f"Decision errors after calibration, model\n{title}", fontsize=9)
+    axis.set_title(f"Decision errors after calibration, from the model\n{title}", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "model-errors.png")
 
@@ -97,8 +97,9 @@ def main(argv=None):
     for v, rate in zip(OVERDRIVES_V, rates):
         print(f"model error rate at {v * 1e3:.3f} mV = {rate:.3e}")
 
-    title = (f"python3 -m model --corner {args.corner} --vcm {args.vcm:g} --samples {args.samples}, "
-             f"{PARTS:,} parts, {netlist}")
+    title = (f"{PARTS:,} parts fitted at {args.corner}, Vcm {args.vcm:g} V, on {args.samples} samples of the {netlist}\n"
+             f"python3 -m model --corner {args.corner} --vcm {args.vcm:g} --samples {args.samples}"
+             f"{' --netlists (preamp, latch, trim DAC)' if netlists else ''}")
     record = {"corner": args.corner, "vcm": args.vcm, "samples": args.samples, "netlist": netlist, "title": title,
               "residuals_v": residuals.tolist(), "overdrives_v": OVERDRIVES_V.tolist(), "error_rate": rates.tolist(),
               "sigma_n_v": sigma_n}
