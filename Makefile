@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 COSIM_SO := build/cosim/sikomp_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables size cosim logic-cells layout rules pictures sim vcm-sweep model crossings check test signoff clean
+.PHONY: all deps tables size cosim logic-cells layout rules pictures sim vcm-sweep model datasheet-plots crossings check test signoff clean
 
 all: size cosim logic-cells layout
 
@@ -81,6 +81,17 @@ MODEL_SAMPLES ?= 8
 # the model fitted on MODEL_SAMPLES mismatch samples of the schematic, then 10,000 model parts
 model: deps
 	$(PYTHON) -m model --corner $(CORNER) --vcm $(VCM) --samples $(MODEL_SAMPLES) --jobs $(JOBS)
+
+# datasheet figures on the extracted core, outside CI (about 35 minutes on 2 cores)
+EXTRACTED := $(LAYOUT_BLOCKS:%=build/extracted/%.spice)
+
+datasheet-plots: deps cosim logic-cells layout
+	signoff extract signoff/sikomp.toml $(LAYOUT_BLOCKS)
+	$(PYTHON) -m benches.characterise --jobs $(JOBS)
+	$(PYTHON) doc/plots.py
+	$(PYTHON) -m model --corner typical --vcm 0.25 --samples $(MODEL_SAMPLES) --jobs $(JOBS) --netlists $(EXTRACTED)
+	cp build/model/typical/model-residual.png doc/plot-model-residual.png
+	cp build/model/typical/model-errors.png doc/plot-model-errors.png
 
 crossings: deps cosim
 	$(PYTHON) -m benches.crossings --jobs $(JOBS) > build/crossings.md
