@@ -19,11 +19,11 @@ NOISE_FILE = "model_noise.txt"
 
 # test current for gm_in, about two units
 GM_TEST_A = 0.5e-6
-# preamp trip window, in 1 mV steps interpolated
-PREAMP_WINDOW = "dc vvid -0.04 0.04 0.001"
+# preamp trip window, in 1 mV steps interpolated; the untrimmed offset stays within +-25 mV
+PREAMP_WINDOW = "dc vvid -0.03 0.03 0.001"
 # a unit is about 0.25 uA; each null sweep runs to 2.4 times its bit's nominal current
 UNIT_A = 0.25e-6
-NULL_POINTS = 48
+NULL_POINTS = 24
 # the latch term lies within a few millivolts of the preamp's trip point
 OFFSET_WINDOW_V = 8e-3
 OFFSET_STEPS = 9
@@ -57,7 +57,7 @@ def control(vdd, max_step="20p"):
 
     The deck needs bench.fixture(bench.swept_inputs(), trim_code=..., first_edge_ns=trip.FIRST_EDGE_NS)
     and TEST_SOURCE."""
-    lines = [f"option reltol={trip.RELTOL:g}"] + bench.code_alters(RESET_CODE, vdd, 0)
+    lines = bench.code_alters(RESET_CODE, vdd, 0)
 
     # preamp trip and gm_in
     for name, current in (("trip_plus", GM_TEST_A / 2), ("trip_minus", -GM_TEST_A / 2), ("trip_preamp", 0.0)):
@@ -89,8 +89,9 @@ def control(vdd, max_step="20p"):
     lines += ["noise v(xdut.outp, xdut.outn) vvid dec 20 1k 10g", "setplot previous",
               f"wrdata {NOISE_FILE} onoise_spectrum"]
 
-    # comparator trip at the reset code with the half unit on
-    lines += bench.code_alters(RESET_CODE, vdd, 1)
+    # comparator trip at the reset code with the half unit on, and every search after it, at the
+    # tighter tolerance of the trip searches
+    lines += [f"option reltol={trip.RELTOL:g}"] + bench.code_alters(RESET_CODE, vdd, 1)
     lines += trip.control(-OFFSET_WINDOW_V, OFFSET_WINDOW_V, OFFSET_STEPS, vdd, prefix="model_offset",
                           max_step=max_step, centre="model_centre").splitlines()
     return "\n".join(lines) + "\n"

@@ -22,31 +22,28 @@ The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diod
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone on 2026-12-25 (27 minutes on 8 cores, doc/notes/ci-time.md). The preamp, latch and trim DAC are drawn, and every row of `signoff run signoff/sikomp.toml` simulates their extracted netlists (device junctions and wiring capacitance from the layout). The bias, clamp and SR latch are still schematics with estimated wire loads, and the calibration logic runs through d_cosim, so the sign-off prints these rows as schematic. Corner names are those of signoff/sikomp.limits.toml, and every row with a common mode was run at 0.15 and 0.35 V. Rows marked pending stand in signoff/pending with their reason.
+The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone (RUN_LABEL). The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp and SR latch are schematics, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-| Row | Limit | Worst result | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| Correct decisions after calibration, typical (function_typical) | 100 % | 100 % | typical | extracted core | met |
-| Correct decisions after calibration, every corner (function_corners) | 100 % | 100 % | all five corners | extracted core | met |
-| Offset before trim (offset_untrimmed) | within +-25 mV | -4.25 mV | slow_hot, Vcm 0.15 V, sample 7 of 20 | extracted core, mismatch | met |
-| Trim reach, smaller direction (trim_range) | at least 25 mV | 34.35 mV | fast_cold, Vcm 0.35 V, sample 8 of 20 | extracted core, mismatch | met |
-| Residual offset after calibration (residual_offset) | within +-1.5 mV | 0.88 mV | typical, Vcm 0.35 V, sample 2 of 2 | extracted core, mismatch | met |
-| Calibration cycles (calibration_cycles) | at most 64 | 57 | every corner and sample | extracted core | met |
-| Model against transistors (model_agreement) | at most 0.8 mV | not measured | | | pending, no model yet |
-| Decision delay at 5 mV, slow corner (decision_delay) | at most 4 ns | 0.99 ns | slow_hot, Vcm 0.35 V | extracted core | met |
-| Decision delay at 5 mV, typical (stretch) | at most 2 ns | 0.74 ns | typical, Vcm 0.25 V | extracted core | met |
-| Preamp gain (preamp_gain) | 10 to 14 dB | 11.03 to 12.99 dB | 11.03 dB at skewed_hot, Vcm 0.15 V | extracted core | met |
-| Input-referred noise, estimate from .noise (input_noise) | at most 400 uV | 175 uV | skewed_hot, Vcm 0.15 V | extracted core | met |
-| Supply current at 50 MHz, logic in transistors (supply_current) | at most 200 uA | 86.3 uA | typical | extracted core, logic as cells | met |
-| Offset drift over temperature (stretch) | at most 1 mV | not measured | | | no bench yet |
-| Logic bench failures, Icarus unknown outputs | 0, 0 | 0, 0 | RTL | | met |
-| Flow violations and slack at slow and fast corners | 0, >= 0 ns | not measured | | | pending, no flow yet |
-| First decision right after a large input, codes 0, 32, 63 (recovery_decisions, own row) | 100 % | 100 % | every corner | extracted core | met |
-| Output difference off its final value 3 ns before that edge (recovery_settling, own stretch row) | at most 20 % | 58.4 % | skewed_hot, Vcm 0.35 V, code 0 after -300 mV | extracted core | missed, stretch |
+| Row | Limit | Worst result | Where | Status |
+|---|---|---|---|---|
+| function_typical, function_corners | 100 % | 100 % | all five corners | met |
+| offset_untrimmed | within +-25 mV | -4.25 mV | slow_hot, Vcm 0.15 V | met |
+| trim_range | at least 25 mV | 34.35 mV | fast_cold, Vcm 0.35 V | met |
+| residual_offset | within +-1.5 mV | 0.88 mV | typical, Vcm 0.35 V | met |
+| calibration_cycles | at most 64 | 57 | every run | met |
+| model_agreement | at most 0.8 mV | 1.29 mV (15 of 16 within 0.21 mV) | slow_hot, Vcm 0.35 V, sample 2 | missed, pending after three attempts (doc/attempts/model_agreement.md) |
+| decision_delay | at most 4 ns | 0.99 ns | slow_hot, Vcm 0.35 V | met |
+| decision_delay_typical (stretch) | at most 2 ns | 0.74 ns | typical | met |
+| preamp_gain | 10 to 14 dB | 11.03 and 12.99 dB | skewed_hot 0.15 V, slow_cold 0.35 V | met |
+| input_noise (estimate) | at most 400 uV | 175 uV | skewed_hot, Vcm 0.15 V | met |
+| supply_current | at most 200 uA | 86.3 uA | typical | met |
+| offset_drift (stretch) | at most 1 mV | 0.35 mV | typical, sample 3 of 3 | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | met |
+| flow_routing, flow_slack_slow, flow_slack_fast | 0, >= 0, >= 0 ns | 0, 0.23 ns, 0.09 ns | routed logic | met |
+| recovery_decisions (own row) | 100 % | 100 % | every corner | met |
+| recovery_settling (own stretch row) | at most 20 % | 58.4 % | skewed_hot, Vcm 0.35 V | missed, stretch |
 
-The gain per corner, at Vcm 0.15 and 0.35 V, is 11.46 and 12.37 dB at typical, 11.87 and 12.99 dB at slow_cold, 11.38 and 12.47 dB at slow_hot, 11.39 and 12.26 dB at fast_cold, and 11.03 and 12.10 dB at skewed_hot. At the trip points of codes 0 and 63, where the pair carries 35 to 49 mV of input, it falls to 9.99 to 11.97 dB (lowest 9.99 dB at skewed_hot, Vcm 0.15 V, from the recovery bench). The supply figure averages the first 20 cycles of a search from reset, where the logic toggles most (benches/supply.py). It splits into about 60 uA for the analog blocks (function bench) and about 26 uA for the logic as sg13g2 cells.
-
-The settling row is the plan's recovery target. It holds on the schematic (16.6% worst) and at the cold corners of the extracted core (4 to 11%), but the drawn trim DAC adds about 70 fF to each preamp output, and at the hot corners a clamped output sits deepest, so it is missed there (doc/notes/trimdac-output-wiring.md). Every first decision after the large input is right.
+model_agreement is missed at one of sixteen conditions. There the clocked comparator's trip point moves about half as far per trim code as the DAC's DC weights, which the model uses, and three ways of anchoring the model did not close the gap (doc/notes/model.md). The settling row is the plan's recovery target. Every first decision after a large input is right, but the drawn trim DAC adds about 70 fF to each preamp output, and at the hot corners the clamped output sits deepest (doc/notes/trimdac-output-wiring.md). The offset_drift samples needed little trim, so a part with more offset is expected to drift more (doc/datasheet.md, special cases).
 
 ### Drawn blocks
 
@@ -60,27 +57,20 @@ Each drawn block has its own configuration of kind analog, signed off on its ext
 
 The preamp's input pair is a common-centroid row of two-finger units (ABBAABBAABBA) with a dummy at each end, in one n-well on the tail, and each load sits in its own n-well on its output, mirrored about the pair's centre. The latch is drawn as one half mirrored about the clock on the axis. The trim DAC is one array of 128 sinks in a ring of dummies, with the MSB's units, the bleed units and bits 4 to 1 placed in point-reflected pairs about the array centre and each unit's switch pair beside its sink. Pictures are in doc/layout-preamp.png, doc/layout-latch.png and doc/layout-trimdac.png (`make pictures`). Our own rule script (`make rules`) measured LU.b at 4.0 um in the latch and 2.7 um in the trim DAC (the preamp has no N+ area outside a well) and found no wide-metal spacing fault.
 
-Planted faults: the clamp replica's bulk on vdd (tests/faults/clamp_replica_bulk.patch, caught by preamp_gain in signoff/sikomp.toml) and the loads' n-wells merged with the pair's (tests/faults/preamp_merged_wells.patch, caught by LVS in signoff/preamp.toml).
+Planted faults, each a patch that signoff applies to a copy of the project:
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| the clamp replica's bulk on vdd (tests/faults/clamp_replica_bulk.patch) | circuit | preamp_gain in signoff/sikomp.toml |
+| bit 4 of the trim DAC wired to the MSB's control in the table that the schematic and the layout share (tests/faults/trimdac_bit4_on_msb.patch), which moves the model's fitted bit weights | circuit | trim_range in signoff/trimdac.toml, LVS still matching |
+| the loads' n-wells merged with the pair's (tests/faults/preamp_merged_wells.patch) | layout | LVS in signoff/preamp.toml |
+| the vote threshold of the search one too low (tests/faults/cal_vote_threshold.patch) | logic | logic_bench in signoff/sikomp.toml |
 
 The crossings that are no corner (slow and cold at 1.32 V, fast and hot at 1.08 V, sf cold, fs cold and hot, and passives against transistors) are recorded in doc/crossings.md, run once on the schematic by `make crossings`. Every row held there, and only the recovery settling target was missed, at fast and hot with 1.08 V (24%).
 
 ## Using it
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | input | comparator inputs, 0.15 to 0.35 V common mode |
-| CLK | input | 50 MHz; the latch decides on the rising edge and precharges while CLK is low |
-| IREF | input | 5 uA drawn out of the pin by the user (it is the gate of the PMOS bias mirror); apply it at least 3 us before RST_N is released, because the decoupled bias lines settle in about 2.5 us |
-| RST_N | input | asynchronous reset, active low; a calibration starts when it is released |
-| CAL | input | a rising edge starts a calibration |
-| OUT | output | decision of the last rising clock edge, held by the SR latch |
-| DONE | output | high once the trim code is final |
-| TRIM[5:0] | output | the trim code, for read-back |
-
-OUT is high when INP is above INN plus the residual offset. A decision taken at a rising edge is stable within the decision delay and is read at the next rising edge.
-
-During calibration both inputs must be tied to the same node (the microcontroller's input multiplexer does this outside the IP). The search takes at most 64 clock cycles from the release of RST_N or the rising edge of CAL. For a calibration on request, hold CAL high until DONE falls (within three rising clock edges), and keep the inputs shorted until DONE rises again.
+The pins, the calibration handshake with CAL and DONE, the start-up time and the behaviour outside the specified ranges are in doc/datasheet.md. In short: tie the inputs together and release RST_N at least 3 us after VDD and IREF are up, wait 57 cycles for DONE, then read OUT one clock after each rising edge.
 
 ## Commands
 
@@ -96,9 +86,11 @@ The project needs the tools on the machine (ngspice 45, Verilator, Icarus Verilo
 | `make layout` | draws the preamp, latch and trim DAC into build/gds/ (one gdstk script per block in layout/); `signoff run signoff/preamp.toml` (and latch, trimdac) runs KLayout's DRC, Magic and netgen's LVS, the extraction and the block's row on it |
 | `make rules` | measures LU.b and the wide-metal spacing on the three GDS files with our own script (layout/rules.py), besides the kit's deck |
 | `make pictures` | writes doc/layout-*.png from the GDS files |
+| `make model` | fits the model of errors and noise on MODEL_SAMPLES mismatch samples (8) of the schematic at CORNER and VCM, calibrates 10,000 model parts and prints the residual distribution and the decision-error rate against overdrive, with plots under build/model/ (doc/notes/model.md); every figure it prints comes from the model |
+| `make datasheet-plots` | extracts the core, runs the characterisation (benches/characterise.py, recorded in doc/characterisation.md) and the model on the extracted core, and writes the plots doc/plot-*.png (about 35 minutes on 2 cores) |
 | `make crossings` | runs each block's shortest bench and the function bench at the crossings that are no corner, on the schematic, and records doc/crossings.md (about an hour on 3 cores; `JOBS=N` sets the parallel runs) |
 
-`make model` is not built yet (signoff/pending). On a fresh machine `make sim` and `make check` are all the set-up: both install the Python packages of requirements.txt (numpy, scipy, pytest, gdstk, matplotlib) first. .ci/run installs them too and then calls `make check`.
+The calibration logic goes through the stock sg13g2_stdcell OpenROAD flow in the sign-off's flow bench (`python3 -m flow.run`, doc/notes/flow.md). On a fresh machine `make sim` and `make check` are all the set-up: both install the Python packages of requirements.txt (numpy, scipy, pytest, gdstk, matplotlib) first. .ci/run installs them too and then calls `make check`.
 
 ## Layout of the project
 
@@ -109,7 +101,9 @@ The project needs the tools on the machine (ngspice 45, Verilator, Icarus Verilo
 | rtl/, tb/ | the calibration logic, its cosim wrapper and cell netlist script, its self-checking bench and its reset test |
 | benches/ | the ngspice decks and the bench commands that signoff runs, and the latch's design decks in benches/dev/ |
 | sikomp/ | the Python shared by the benches: model header, fixture, trip search, noise integration |
+| model/ | the model of errors and noise (equations.py), its fit from block runs (fit.py) and its population of parts |
+| flow/ | the OpenROAD configuration, SDC and the script that runs the flow on the calibration logic and reports |
 | design/ | device tables and the sizing script |
 | signoff/ | the configurations (sikomp.toml for the whole circuit, preamp.toml, latch.toml and trimdac.toml for the drawn blocks), the locked limits copies and the pending list |
-| doc/ | the design review table, design notes, recorded sweeps and crossings, and the layout pictures |
+| doc/ | the datasheet, the design review table, design notes, recorded sweeps, crossings and characterisation, the plots and their generators (plots.py, results.py) |
 | tests/ | pytest, with tests/cases (our own inputs), tests/fixtures (files from elsewhere) and tests/faults (the planted faults) |

@@ -1,6 +1,6 @@
 # Drift bench
 
-The drift bench (benches/drift.py) serves the stretch row offset_drift. It calibrates from reset at 25 C with the logic in the loop, in the same whole-circuit transient as the calibration bench, and reads the final trim code and half state. It then drives that code and half state from sources and finds the trip point at 25, -40 and 85 C with the residual's bisection (one decision per step, 20 ps largest step). The search covers +-10 mV in nine halvings, which leaves 0.04 mV, as the residual search does. drift_mv is the larger of the two changes from the 25 C trip point.
+The drift bench (benches/drift.py) serves the stretch row offset_drift. It calibrates from reset at 25 C with the logic in the loop, in the same whole-circuit transient as the calibration bench, and reads the final trim code and half state. It then drives that code and half state from sources and finds the trip point at 25, -40 and 85 C with the residual's bisection (one decision per step, 20 ps largest step, reltol 1e-5). The search covers +-10 mV in nine halvings, which leaves 0.04 mV, as the residual search does. drift_mv is the larger of the two changes from the 25 C trip point.
 
 Every search runs on the same netlist and with the same seed, so it sees the calibration's mismatch sample. The calibration deck's header is also set to 25 C, so the bench measures from 25 C at any corner.
 
@@ -32,6 +32,8 @@ Typical corner, Vcm 0.25 V, extracted preamp, latch and trim DAC with the other 
 | 1 | 31 | 1 | 0.2539 mV | 0.1758 mV | 0.0195 mV | 0.2344 mV |
 | 2 | 30 | 1 | 0.8398 mV | 0.6055 mV | 0.9961 mV | 0.2344 mV |
 | 3 | 32 | 1 | -0.6055 mV | -0.4883 mV | -0.9570 mV | 0.3516 mV |
+
+These came from `signoff sim` with the searches at the deck's reltol of 1e-4. The searches now run at reltol 1e-5 (sikomp/trip.py), where the latch's non-monotonic band near the trip point is narrower (doc/notes/model.md). The first whole run with it (`.ci/run` of commit 988934e) gave sample 2 a trip point of 0.5273 mV at -40 C and a drift of 0.3125 mV, and samples 1 and 3 within 0.04 mV of the table.
 
 The row (at most 1 mV) is met by all three samples. Each sample took about 230 to 240 s for the calibration transient and about 90 to 105 s for the three searches, with other runs sharing the machine.
 

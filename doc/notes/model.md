@@ -21,7 +21,7 @@ model/fit.py measures every parameter in the deck of the run it is compared with
 
 The outputs sit at balance in every reading, so the nonlinearity of the pair and of the clamps stays out of the weights. At the trip point of every code the loads' and clamps' conductances enter only through the gain that refers the latch's offset, which is why the model needs no term for them.
 
-The calibration bench runs these block runs in the session of its residual search and prints model_residual_mv at the transistors' final code and half state, model_error_mv against the transistors' residual, and the model's own code (model_trim_code) from a noise-free search. They add about 45 s to each calibration run on the extracted core.
+The calibration bench runs these block runs in the session of its residual search and prints model_residual_mv at the transistors' final code and half state, model_error_mv against the transistors' residual, and the model's own code (model_trim_code) from a noise-free search. They add about 40 to 60 s to each calibration run on the extracted core.
 
 ## First cut: 1.1 to 1.2 mV off at slow_hot
 
@@ -35,3 +35,8 @@ Fix: Vos is now taken with the half unit on, the state every calibration ends in
 ## make model
 
 `make model CORNER=typical` fits MODEL_SAMPLES mismatch samples (seeds 1 to 8) of the schematic in parallel (JOBS), and `python3 -m model --netlists ...` takes extracted netlists in place of the schematics. The population describes the DAC by a unit current common to every bit and a mismatch of one unit, which a group of n units shows divided by sqrt(n), and draws offset, gm_in and the unit current on their own. It then calibrates 10,000 model parts with noisy decisions and prints the residual distribution and the chance of a wrong decision against overdrive, with plots and data under build/model/CORNER/. Everything it prints is labelled as coming from the model. Eight samples leave each spread uncertain by about a quarter, so the tails are an estimate.
+
+## In sign-off
+
+The first whole run with this model (`.ci/run` of commit 988934e) agreed within 0.009 to 0.207 mV at 15 of the 16 calibration conditions and missed at slow_hot, Vcm 0.35 V, sample 2, by 1.295 mV. There the clocked trip point moved by about 1.4 mV from code 32 to 30 (half unit on) where the DC trip point moved by 2.84 mV. Moving the anchor to the model's own final code did not help (1.16 mV). The three attempts and the analysis are in doc/attempts/model_agreement.md, and the row stands in signoff/pending.
+
