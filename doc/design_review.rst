@@ -143,10 +143,10 @@ the test or run that covers the case today, or the part that will.
      - high
      - The model's offset is taken with the half unit on, the state every calibration ends in,
        and every search that must agree to a fraction of a millivolt runs at reltol 1e-5,
-       where the band is about 0.25 mV (doc/notes/model.md). The weak half unit is not
+       where the band is 0.25 to 0.6 mV (doc/notes/model.md). The weak half unit is not
        explained yet.
      - model_agreement at every calibration condition, on the extracted core: met within
-       0.21 mV at 15 of 16, missed at slow_hot, Vcm 0.35 V, sample 2 (1.29 mV), where the
+       0.47 mV at 15 of 16, missed at slow_hot, Vcm 0.35 V, sample 2 (1.29 mV), where the
        clocked trip point moves half as far per code as the DC weights. Three attempts are
        recorded in doc/attempts/model_agreement.md and the row stands in signoff/pending.
    * - CI time: the model's block runs, the drift bench and the logic flow add about 2,000 s of

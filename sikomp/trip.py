@@ -8,7 +8,7 @@ FIRST_EDGE_NS = 2
 SAMPLE_NS = 6
 STOP_NS = 7
 # Near its trip point the latch's decision is no monotonic function of the input over a band of up to
-# 0.7 mV at reltol 1e-4 (slow_hot, extracted core), and of about 0.25 mV at 1e-5, which 1e-6 leaves as
+# 0.7 mV at reltol 1e-4 (slow_hot, extracted core), and of 0.25 to 0.6 mV at 1e-5, which 1e-6 leaves as
 # it is. Searches that must agree to a fraction of a millivolt set this first (doc/notes/model.md).
 RELTOL = 1e-5
 

@@ -25,14 +25,16 @@ Vos from a clocked bisection at code 32 with the half unit off (the state at res
 
 ## Attempt 2: anchor at the reset code, half unit on, reltol 1e-5
 
-Vos taken with the half unit on, the state every calibration ends in, and the fit's and residual's searches at reltol 1e-5, where the latch's non-monotonic band near the trip point is about 0.25 mV instead of up to 0.7 mV. This is the model that the calibration bench runs. Run: `.ci/run` on a clean clone of commit 988934e, 2026-12-25, all 16 conditions.
+Vos taken with the half unit on, the state every calibration ends in, and the fit's and residual's searches at reltol 1e-5, where the latch's non-monotonic band near the trip point is 0.25 to 0.6 mV instead of up to 0.7 mV. This is the model that the calibration bench runs. Run: `.ci/run` on a clean clone of commit 988934e, 2026-12-25, all 16 conditions.
 
 | Condition | Error |
 |---|---|
 | 15 of 16 conditions | 0.009 to 0.207 mV |
 | slow_hot, Vcm 0.35 V, sample 2 (transistors 30/1, -0.293 mV; model 1.002 mV) | 1.295 mV |
 
-Best figure of the row: 1.295 mV (at most 0.8 mV), at slow_hot, Vcm 0.35 V, sample 2.
+The next whole run (`.ci/run` of commit 2bf1ec9), with the fit's DC runs at the decks' reltol of 1e-4 and the searches still at 1e-5, gave 1.292 mV at the same condition and 0.008 to 0.469 mV at the other 15. The 0.469 mV is slow_hot, Vcm 0.15 V, sample 2, where the model's anchor moved by 0.56 mV against the first run: its search window's centre had moved a little, and the bisection landed elsewhere in the latch's non-monotonic band.
+
+Best figure of the row: 1.292 mV (at most 0.8 mV), at slow_hot, Vcm 0.35 V, sample 2.
 
 ## Attempt 3: anchor at the model's own final code
 

@@ -1,19 +1,32 @@
 # CI time
 
-One run of .ci/run on a clean clone, 8 cores, 2026-12-25, took 27 min 15 s of wall time and 197 min of CPU, with the preamp, latch and trim DAC extracted in every bench. pytest took 25 s and the build of tables, sizes, cosim library, cell netlist and layout about a minute. The three drawn blocks took 20 to 40 s each (DRC 7 to 10 s). `signoff run signoff/sikomp.toml` gave SIGNOFF OPEN, with 1,534 s for its spec check, which runs every bench. The benches themselves, timed from their run folders by benches/bench_times.py (eight runs share the cores, so each run is slower than it would be alone), are below.
+One run of .ci/run on a clean clone of commit 2bf1ec9, 8 cores and nothing else running, 2026-12-25, took 36 min 36 s of wall time and 268 min of CPU, over the 30 minutes that CI aims at. pytest took 32 s and the build of tables, sizes, cosim library, cell netlist and layout about a minute. The drawn blocks' own configurations took 20 to 60 s each. `signoff run signoff/sikomp.toml` spent 2,045 s in its spec check, which runs every bench, and 27 s on its two planted faults. The benches themselves, timed from their run folders by benches/bench_times.py (eight runs share the cores, so each run is slower than it would be alone), are below.
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) |
 |---|---|---|---|
-| calibration | 16 | 4424 | 288 |
-| delay | 5 | 206 | 42 |
-| function | 5 | 2048 | 422 |
-| gain | 10 | 21 | 3 |
-| logic | 1 | 28 | 28 |
-| noise | 10 | 25 | 3 |
-| offset | 160 | 2219 | 17 |
-| recovery | 10 | 1605 | 182 |
-| supply | 1 | 228 | 228 |
-| trim | 160 | 805 | 8 |
-| all | | 11609 | |
+| calibration | 16 | 6062 | 403 |
+| delay | 5 | 260 | 58 |
+| drift | 3 | 1284 | 433 |
+| flow | 1 | 105 | 105 |
+| function | 5 | 2277 | 475 |
+| gain | 10 | 30 | 5 |
+| logic | 1 | 31 | 31 |
+| noise | 10 | 34 | 4 |
+| offset | 160 | 2569 | 24 |
+| recovery | 10 | 1789 | 200 |
+| supply | 1 | 264 | 264 |
+| trim | 160 | 975 | 11 |
+| all | | 15679 | |
 
-The first run with the extracted core took 61.7 minutes; ci-time-extracted-core.md has why and what brought it down. The planted fault of signoff/sikomp.toml reruns preamp_gain at five corners and two common modes (7 s).
+The spec check kept 7.7 cores busy on average, so the time follows the bench total. Against the run before the model (11,609 s of bench time, 27 minutes), three parts add about 4,000 s:
+
+| Addition | Bench time (s) |
+|---|---|
+| the model's block runs and the tighter searches in each calibration run (40 to 100 s a run) | about 1,500 |
+| the drift bench: one calibration transient and three searches a sample, three samples | 1,284 |
+| the logic through the OpenROAD flow | 105 |
+| machine-to-machine spread of the rest | about 1,000 |
+
+A looser reltol of 1e-3 for the calibration transient was tried on all 16 calibration runs and saved only 13% of the transient (210 to 240 s against 240 to 275 s), so it was not taken. What would bring CI back to 30 minutes, not done here: one search step fewer in the offset bench (its 0.5 mV resolution serves a 25 mV limit), a transient that stops once DONE rises, and a shorter decision read-out in the trip searches. Each changes a measurement and needs its own comparison against the present figures.
+
+The first run with the extracted core took 61.7 minutes; ci-time-extracted-core.md has why and what brought it down to 27 minutes before the model and the drift bench were added.
