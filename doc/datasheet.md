@@ -72,7 +72,7 @@ During calibration both inputs must be tied to the same node. The microcontrolle
 
 The residual offset after calibration is within -0.64 to 0.88 mV over every calibration run of sign-off (four corners, Vcm 0.15 and 0.35 V, two mismatch samples each). One trim step is about 1.3 mV at typical, so rounding leaves up to about half a step, plus the unevenness of the DAC's steps.
 
-The model of errors and noise gives the residual distribution over many parts, and the chance that a decision is wrong at a given overdrive once noise is counted. Fitted on eight mismatch samples of the extracted core at typical, Vcm 0.25 V, it gave a residual of 0.41 mV rms and 1.33 mV at worst over 10,000 parts, none beyond 1.5 mV, with 150 uV rms of noise. A decision 1 mV from the input zero is then wrong with a chance of 7e-3, at 1.26 mV 6e-4, and at 2 mV 4e-10. These figures come from the model, not from a transistor run. In sign-off the model agreed with the transistors on the residual within 0.47 mV at 15 of the 16 calibration conditions, and missed the 0.8 mV of model_agreement at slow_hot, Vcm 0.35 V, sample 2 (1.29 mV). There the clocked comparator's trip point moves about half as far per code as the DC trim weights say, which the model does not describe (doc/attempts/model_agreement.md). The model's tails at that corner are therefore less certain than at typical.
+The model of errors and noise gives the residual distribution over many parts, and the chance that a decision is wrong at a given overdrive once noise is counted. Fitted on eight mismatch samples of the extracted core at typical, Vcm 0.25 V, it gave a residual of 0.41 mV rms and 1.33 mV at worst over 10,000 parts, none beyond 1.5 mV, with 150 uV rms of noise. A decision at 1 mV of overdrive is then wrong with a chance of 7e-3, at 1.26 mV of 6e-4, and at 2 mV of 4e-10. These figures come from the model, not from a transistor run. In sign-off the model agreed with the transistors on the residual within 0.47 mV at 15 of the 16 calibration conditions, and missed the 0.8 mV of model_agreement at slow_hot, Vcm 0.35 V, sample 2 (1.29 mV). There the clocked comparator's trip point moves about half as far per code as the DC trim weights say, which the model does not describe (doc/attempts/model_agreement.md). The model's tails at that corner are therefore less certain than at typical.
 
 ![Residual offset after calibration, model](plot-model-residual.png)
 
