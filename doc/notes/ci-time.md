@@ -29,4 +29,6 @@ The spec check kept 7.7 cores busy on average, so the time follows the bench tot
 
 A looser reltol of 1e-3 for the calibration transient was tried on all 16 calibration runs and saved only 13% of the transient (210 to 240 s against 240 to 275 s), so it was not taken. What would bring CI back to 30 minutes, not done here: one search step fewer in the offset bench (its 0.5 mV resolution serves a 25 mV limit), a transient that stops once DONE rises, and a shorter decision read-out in the trip searches. Each changes a measurement and needs its own comparison against the present figures.
 
+The next run, of commit 1fe5d7f with the same benches and figures, took 33 min 16 s with 14,292 s of bench time, so runs of the same work differ by about 10% between machines and loads.
+
 The first run with the extracted core took 61.7 minutes; ci-time-extracted-core.md has why and what brought it down to 27 minutes before the model and the drift bench were added.
