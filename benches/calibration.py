@@ -21,19 +21,18 @@ def main():
     setup = bench.setup_from_environment()
     stop = sequence.edge(CALIBRATION_EDGES)
     _, waves = bench.whole_circuit(setup, "calibration from reset", [(0.0, 0.0)], stop, "calibration",
-                                   max_step="200p", decision_step=50e-12)
+                                   max_step="500p", decision_step=50e-12, until_done=True)
     t, vdd = waves["time"], setup.vdd
-    done_at, code, half = sequence.calibrated(t, waves, vdd, stop - 1e-9)
+    done_at, code, half = sequence.calibrated(t, waves, vdd, t[-1] - 1e-9)
     print(f"trim_code = {code}")
     print(f"half_state = {half}")
     print(f"cycles = {measure.cycles(sequence.RESET_RELEASE_S, done_at, sequence.PERIOD_S)}")
 
-    # model parameters, then the residual, in one session on the calibration run's netlist and sample;
-    # the searches run at the fit's tighter reltol (model/fit.py)
+    # model parameters, then the residual, in one session on the calibration run's netlist and sample
     body = bench.fixture(bench.swept_inputs(), trim_code=code, half=half, first_edge_ns=trip.FIRST_EDGE_NS)
     body += fit.TEST_SOURCE
     control = fit.control(vdd) + "\n".join(bench.code_alters(code, vdd, half)) + "\n"
-    control += trip.control(-SEARCH_V, SEARCH_V, STEPS, vdd, max_step="20p")
+    control += trip.control(-SEARCH_V, SEARCH_V, STEPS, vdd)
     log = bench.run(setup, bench.deck(setup, "model parameters and residual offset", body + f".control\n{control}.endc\n"),
                     "residual")
     residual, at_end = trip.parse(log)

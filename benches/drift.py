@@ -67,10 +67,10 @@ def searches(temps_c, vdd, half_window_v, steps):
 
     `option temp` before an analysis gave the same operating point and trip point as a deck with
     that .temp line (design note "Drift bench"), and saves parsing the extracted core again."""
-    lines = [f"option reltol={trip.RELTOL:g}"]
+    lines = []
     for temp_c in temps_c:
         lines.append(f"option temp={temp_c:g}")
-        lines.append(trip.control(-half_window_v, half_window_v, steps, vdd, prefix=prefix(temp_c), max_step="20p"))
+        lines.append(trip.control(-half_window_v, half_window_v, steps, vdd, prefix=prefix(temp_c)))
     return "\n".join(lines)
 
 
@@ -110,8 +110,8 @@ def main():
     started = time.monotonic()
     stop = sequence.edge(CALIBRATION_EDGES)
     _, waves = bench.whole_circuit(setup, "calibration from reset", [(0.0, 0.0)], stop, "calibration",
-                                   max_step="200p", decision_step=50e-12)
-    _, code, half = sequence.calibrated(waves["time"], waves, setup.vdd, stop - 1e-9)
+                                   max_step="500p", decision_step=50e-12, until_done=True)
+    _, code, half = sequence.calibrated(waves["time"], waves, setup.vdd, waves["time"][-1] - 1e-9)
     calibration_s = time.monotonic() - started
     print(f"trim_code = {code}")
     print(f"half_state = {half}")

@@ -16,7 +16,8 @@ def main():
     points = sequence.held_values(VALUES)
     stop = sequence.stop_time(len(VALUES))
     figures, waves = bench.whole_circuit(setup, "calibration, then decisions", points, stop, "function",
-                                         average_from_s=sequence.edge(sequence.STIMULUS_EDGE))
+                                         average_from_s=sequence.edge(sequence.STIMULUS_EDGE), max_step="500p",
+                                         decision_step=50e-12)
     t, vdd = waves["time"], setup.vdd
 
     done_at, code, _ = sequence.calibrated(t, waves, vdd, sequence.edge(sequence.STIMULUS_EDGE))

@@ -141,14 +141,14 @@ the test or run that covers the case today, or the part that will.
        Vcm 0.15 V, extracted core). The first model, anchored at the reset code with the half
        unit off, was 1.1 to 1.2 mV off the transistors there.
      - high
-     - The model's offset is taken with the half unit on, the state every calibration ends in,
-       and every search that must agree to a fraction of a millivolt runs at reltol 1e-5,
-       where the band is 0.25 to 0.6 mV (doc/notes/model.md). The weak half unit is not
-       explained yet.
-     - model_agreement at every calibration condition, on the extracted core: met within
-       0.47 mV at 15 of 16, missed at slow_hot, Vcm 0.35 V, sample 2 (1.29 mV), where the
-       clocked trip point moves half as far per code as the DC weights. Three attempts are
-       recorded in doc/attempts/model_agreement.md and the row stands in signoff/pending.
+     - Both came from the trip searches. They decided from an operating point with the NAND SR
+       latch at its metastable point, and its own resolution moved the decision by up to
+       2.5 mV. The fixture now starts the SR latch low, the searches check that it did and
+       that every read-out is decided, and they run at 100 ps again
+       (doc/notes/sr-latch-start.md). The model's offset is taken with the half unit on.
+     - model_agreement at every calibration condition on the extracted core, from the
+       clean-clone CI run named in doc/datasheet.md; tests/test_trip.py for the start and
+       read-out checks.
    * - CI time: the model's block runs, the drift bench and the logic flow add about 2,000 s of
        bench time to a run that already took 27 to 29 minutes.
      - medium

@@ -51,7 +51,7 @@ def switched(bit):
     return code, 0, (1 if code < RESET_CODE else -1)
 
 
-def control(vdd, max_step="20p"):
+def control(vdd, max_step="100p"):
     """ngspice control lines for the block runs, ending with the trim sources at the reset code and the
     half unit on.
 
@@ -89,9 +89,8 @@ def control(vdd, max_step="20p"):
     lines += ["noise v(xdut.outp, xdut.outn) vvid dec 20 1k 10g", "setplot previous",
               f"wrdata {NOISE_FILE} onoise_spectrum"]
 
-    # comparator trip at the reset code with the half unit on, and every search after it, at the
-    # tighter tolerance of the trip searches
-    lines += [f"option reltol={trip.RELTOL:g}"] + bench.code_alters(RESET_CODE, vdd, 1)
+    # comparator trip at the reset code with the half unit on
+    lines += bench.code_alters(RESET_CODE, vdd, 1)
     lines += trip.control(-OFFSET_WINDOW_V, OFFSET_WINDOW_V, OFFSET_STEPS, vdd, prefix="model_offset",
                           max_step=max_step, centre="model_centre").splitlines()
     return "\n".join(lines) + "\n"

@@ -130,7 +130,9 @@ def fixture(inputs=None, clock=True, trim_code=None, half=0, first_edge_ns=CLOCK
     trim_code None leaves trim5..trim0 and half to the logic; a number drives them from sources."""
     edge = f"{EDGE_PS}p"
     high_ns = CLOCK_NS / 2 - EDGE_PS / 1000
-    lines = [f".include {FIXTURE}"]
+    # The SR latch is held low for the operating point of every transient, which would otherwise leave
+    # it at its metastable point. A nodeset was not enough after a change of temperature.
+    lines = [f".include {FIXTURE}", ".ic v(out)=0 v(outb)={vdd}"]
     lines += inputs or swept_inputs()
     if clock:
         lines.append(f"Vclk clksrc 0 pulse(0 {{vdd}} {first_edge_ns:g}n {edge} {edge} {high_ns:g}n {CLOCK_NS:g}n)")
@@ -161,7 +163,7 @@ def decision_steps(stop_s, step_s, window_s=2e-9):
 
 
 def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells=False, max_step="100p",
-                  decision_step=None):
+                  decision_step=None, until_done=False):
     """The comparator with the calibration logic in the loop, from reset, on a PWL differential input.
 
     The logic runs through d_cosim, or as the kit's standard cells in transistors with cells=True.
@@ -169,6 +171,7 @@ def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells
     because 100 ps moves trip points by up to 0.3 mV (doc/notes/time-step.md).
     decision_step, where given, holds the step there for 2 ns after each rising edge, and max_step then
     bounds it only in the rest of the cycle.
+    until_done ends the run 2 ns after DONE rises, or at stop_s if it never does.
     Returns the log's figures and a dict of waveforms on one time axis, resampled every 100 ps."""
     body = fixture(pwl_inputs(points, setup.vcm))
     body += sequence.reset_source(setup.vdd) + "\nVcal cal 0 0\n"
@@ -181,17 +184,36 @@ def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells
             raise RuntimeError(f"{LOGIC_CELLS} is missing: run make logic-cells")
         body = f".include {LOGIC_CELLS}\n" + body
     wave_file = f"{name}_waves.txt"
-    control = [".control", f"save {' '.join(WAVES)} i(vdd)", f"tran 0.1n {stop_s:.6g} 0 {max_step}"]
+    control = [".control", f"save {' '.join(WAVES)} i(vdd)"]
+    if until_done:
+        if average_from_s is not None:
+            raise ValueError("a run that ends at DONE has no fixed span to average over")
+        # The code settles on the edge that raises DONE, so the run goes on 2 ns to read it. delete
+        # drops the first stop, which would hold again at once, and leaves the saved vectors as they are.
+        control += [f"stop when v(done) > {setup.vdd / 2:.6g}", f"tran 0.1n {stop_s:.6g} 0 {max_step}",
+                    "let done_end = time[length(time) - 1] + 2n", 'set done_end_s = "$&done_end"', "delete all",
+                    "stop when time > $done_end_s", "resume"]
+    else:
+        control.append(f"tran 0.1n {stop_s:.6g} 0 {max_step}")
     if average_from_s is not None:
         control.append(f"meas tran idd_avg_a avg i(vdd) from={average_from_s:.6g} to={stop_s:.6g}")
         control += ["let idd_ua = -idd_avg_a * 1e6", 'echo "idd_ua = $&idd_ua"']
-    control += [f"linearize {' '.join(WAVES)}", f"wrdata {wave_file} {' '.join(WAVES)}", ".endc"]
+    # linearize would pad a run stopped early with zeros up to stop_s, so that one is resampled here
+    if not until_done:
+        control.append(f"linearize {' '.join(WAVES)}")
+    control += [f"wrdata {wave_file} {' '.join(WAVES)}", ".endc"]
     log = run(setup, deck(setup, title, body + "\n".join(control) + "\n", logic=not cells), name)
     data = np.loadtxt(setup.folder / wave_file, ndmin=2)
     if data.shape[1] != 2 * len(WAVES):
         raise RuntimeError(f"{wave_file}: {data.shape[1]} columns, expected {2 * len(WAVES)}")
-    waves = {label[2:-1]: data[:, 2 * i + 1] for i, label in enumerate(WAVES)}
-    waves["time"] = data[:, 0]
+    time_s = data[:, 0]
+    if until_done:
+        grid = np.arange(0.0, time_s[-1], 1e-10)
+        waves = {label[2:-1]: np.interp(grid, time_s, data[:, 2 * i + 1]) for i, label in enumerate(WAVES)}
+        waves["time"] = grid
+    else:
+        waves = {label[2:-1]: data[:, 2 * i + 1] for i, label in enumerate(WAVES)}
+        waves["time"] = time_s
     return spice.values(log), waves
 
 

@@ -71,3 +71,14 @@ def test_window_about_a_centre_variable(tmp_path):
     assert value == pytest.approx(3.3e-3, abs=0.01e-3)
     assert not at_end
     assert "trip_bounds = 0.001 0.005 10" in log
+
+
+def test_search_that_starts_high_or_reads_no_decision_fails():
+    log = "trip_start = 3e-07\ntrip_start = 2e-07\ntrip_v = 0.001\ntrip_bounds = -0.01 0.01 2\n"
+    assert trip.parse(log) == (pytest.approx(0.001), False)
+    with pytest.raises(ValueError):
+        trip.parse(log.replace("2e-07", "1.08"))
+    with pytest.raises(ValueError):
+        trip.parse(log + "trip_undecided at 0.0005\n")
+    with pytest.raises(ValueError):
+        trip.parse(log.replace("trip_start = 3e-07\n", ""))

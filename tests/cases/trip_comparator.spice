@@ -1,6 +1,6 @@
 * Behavioural stand-in for the comparator top with a known trip point of +3.3 mV, for the trip search test
 .subckt sikomp_analog vdd vss inp inn clk iref out outb trim5 trim4 trim3 trim2 trim1 trim0 half
-Bout out vss v = {vdd} * (v(inp) - v(inn) > 3.3m ? 1 : 0)
+Bout out vss v = {vdd} * (v(clk) > {vdd/2} && v(inp) - v(inn) > 3.3m ? 1 : 0)
 Boutb outb vss v = {vdd} - v(out)
 Riref iref vdd 100k
 .ends sikomp_analog

@@ -194,4 +194,4 @@ Each input presents about 150 fF with the clock low and the inputs equal (151 fF
 | Vcm 0.45 V | 12.61 dB | all right | 0.74 ns |
 | VDD 1.0 V | 12.33 dB | all right, and the function sequence 58 of 58 | 0.84 ns |
 
-**Decisions at the trip point.** Within a band of 0.25 to 0.6 mV about its trip point the simulated latch's decision is not a monotonic function of the input (doc/notes/model.md). The band is of the order of the input noise (130 to 175 uV rms), so in use it adds to the noise, and it limits how exactly any single trip point can be quoted (a residual or an offset to a few tenths of a millivolt). The same runs showed the half unit moving the clocked trip point by less than its DC weight at slow_hot, which weakens the rounding there. It is not explained yet and is recorded in doc/design_review.rst.
+**Decisions at the trip point.** The SR latch loads the latch's outputs differently in its two states, so a decision leans slightly away from the one before it. After a high decision the trip point lies about 0.25 mV higher than after a low one (slow_hot, Vcm 0.35 V, mismatch sample 2, extracted core), a negative hysteresis of the order of the input noise. Every trip point in this datasheet (offset, residual, drift and the model's offset) is taken with OUT low before the deciding edge (doc/notes/sr-latch-start.md).

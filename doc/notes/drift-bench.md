@@ -33,8 +33,8 @@ Typical corner, Vcm 0.25 V, extracted preamp, latch and trim DAC with the other 
 | 2 | 30 | 1 | 0.8398 mV | 0.6055 mV | 0.9961 mV | 0.2344 mV |
 | 3 | 32 | 1 | -0.6055 mV | -0.4883 mV | -0.9570 mV | 0.3516 mV |
 
-These came from `signoff sim` with the searches at the deck's reltol of 1e-4. The searches now run at reltol 1e-5 (sikomp/trip.py), where the latch's non-monotonic band near the trip point is narrower (doc/notes/model.md). The first whole run with it (`.ci/run` of commit 988934e) gave sample 2 a trip point of 0.5273 mV at -40 C and a drift of 0.3125 mV, and samples 1 and 3 within 0.04 mV of the table.
+These came from `signoff sim` with the searches at the deck's reltol of 1e-4 and the SR latch at its metastable operating point, which moved single decisions near the trip point (sr-latch-start.md). With the SR latch started low, the searches at 100 ps and the calibration transient ending 2 ns after DONE, the same command gave codes 31, 30 and 32 (half unit on), trip points of 0.020, 0.645 and -0.840 mV at 25 C, and drifts of 0.000, 0.234 and 0.156 mV. Each sample then took 171 to 176 s for the calibration transient and 35 to 37 s for the three searches.
 
-The row (at most 1 mV) is met by all three samples. Each sample took about 230 to 240 s for the calibration transient and about 90 to 105 s for the three searches, with other runs sharing the machine.
+The row (at most 1 mV) is met by all three samples in both runs.
 
 These samples need little trim (codes 30 to 32), so the trim current contributes little to the drift, and what is left is mostly the offset's own change with temperature. The trim weight Iu/gm_in moves by about 20% over temperature (Design review, the trim weight case), smaller at -40 C and larger at 85 C. A sample with about 6 mV to trim would therefore drift by about 1.2 mV and miss the row. Three samples do not show how often that happens.

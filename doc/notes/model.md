@@ -30,7 +30,11 @@ The first cut anchored Vos at code 32 with the half unit off, as the logic leave
 - Near the trip point the latch's decision is not a monotonic function of the input. Stepping the input by 0.1 mV at code 28, sample 1, gave decisions 0 0 0 0 0 0 1 1 0 1 0 1 1 from 3.6 to 4.8 mV, repeatable, and independent of the previous decision. At reltol 1e-4 the band was up to 0.7 mV wide, at 1e-5 0.25 to 0.6 mV, and 1e-6 gave exactly the pattern of 1e-5. A bisection lands anywhere in the band. In the waveforms both latch outputs fall to about 0.6 V before one regenerates, about 1 ns after the edge at slow_hot, and the preamp outputs move by 1 to 2 mV while it does.
 - The half unit moves the clocked trip point by less than it moves the DC one. At code 31 of the same sample the DC trip point moved by 0.75 mV when the half unit was switched on and the clocked one (band centres at reltol 1e-5) by about 0.15 mV. The codes whose trip points were compared with the half unit on agreed with the DC weights to about 5% of their distance. We have not found the cause. It does not break a row, because the residual is measured on the clocked comparator itself, but it means the rounding by the half unit is weaker at this corner than the DC weights say.
 
-Fix: Vos is now taken with the half unit on, the state every calibration ends in, and the searches of the fit, the residual and the drift bench run at reltol 1e-5 (sikomp/trip.py, RELTOL). The same two samples then agreed to 0.055 and 0.096 mV, and typical at Vcm 0.35 V to 0.050 and 0.085 mV (`signoff sim signoff/sikomp.toml calibration --samples 2`, extracted core). Sample 2 at slow_hot is the case of design-review finding 5: the model's own search ends at code 31 where the transistors' ends at 30, and evaluated at 30 the model is 0.096 mV off.
+Fix: Vos is now taken with the half unit on, the state every calibration ends in. The same two samples then agreed to 0.055 and 0.096 mV, and typical at Vcm 0.35 V to 0.050 and 0.085 mV (`signoff sim signoff/sikomp.toml calibration --samples 2`, extracted core, searches then at reltol 1e-5). Sample 2 at slow_hot is the case of design-review finding 5: the model's own search ends at code 31 where the transistors' ends at 30, and evaluated at 30 the model is 0.096 mV off.
+
+## Cause of the band and of the weak half unit
+
+Both came from the trip searches, not from the comparator. Each search decided from an operating point at which the NAND SR latch sat at its metastable point, and its own resolution during the latch's decision moved the decision by up to 2.5 mV (sr-latch-start.md). With the SR latch started low the decisions are monotonic, the clocked trip point follows the DC weights to 0.95 of their slope at the worst condition, and the searches run at 100 ps and reltol 1e-4 again.
 
 ## make model
 
@@ -38,5 +42,4 @@ Fix: Vos is now taken with the half unit on, the state every calibration ends in
 
 ## In sign-off
 
-The first whole run with this model (`.ci/run` of commit 988934e) agreed within 0.009 to 0.207 mV at 15 of the 16 calibration conditions and missed at slow_hot, Vcm 0.35 V, sample 2, by 1.295 mV. The next (commit 2bf1ec9, with the fit's DC runs at reltol 1e-4) gave 0.008 to 0.469 mV and 1.292 mV at the same conditions; the 0.469 mV comes from the latch's band, in which the anchor's bisection landed 0.56 mV away from the first run's. There the clocked trip point moved by about 1.4 mV from code 32 to 30 (half unit on) where the DC trip point moved by 2.84 mV. Moving the anchor to the model's own final code did not help (1.16 mV). The three attempts and the analysis are in doc/attempts/model_agreement.md, and the row stands in signoff/pending.
-
+The first whole run with this model (`.ci/run` of commit 988934e) agreed within 0.009 to 0.207 mV at 15 of the 16 calibration conditions and missed at slow_hot, Vcm 0.35 V, sample 2, by 1.295 mV. The next (commit 2bf1ec9) gave 0.008 to 0.469 mV and 1.292 mV at the same conditions. The three attempts of doc/attempts/model_agreement.md were all made with the metastable SR latch start. With the start fixed, the calibration bench at that condition gave 0.019 and 0.074 mV for samples 1 and 2 (`signoff sim signoff/sikomp.toml calibration --corner slow_hot --samples 2 --at vcm=0.35`).
