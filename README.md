@@ -22,28 +22,28 @@ The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diod
 
 ## Results
 
-The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit 2bf1ec9 on 2026-12-25, 36.6 minutes on 8 cores. The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp and SR latch are schematics, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit a5a3bc6 on 2026-12-26, 32.0 minutes on 8 cores with another job on two of them. The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp and SR latch are schematics, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. In this run all four configurations gave SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
 | function_typical, function_corners | 100 % | 100 % | all five corners | met |
-| offset_untrimmed | within +-25 mV | -4.25 mV | slow_hot, Vcm 0.15 V | met |
+| offset_untrimmed | within +-25 mV | -2.75 mV | every corner, one sample each | met |
 | trim_range | at least 25 mV | 34.35 mV | fast_cold, Vcm 0.35 V | met |
-| residual_offset | within +-1.5 mV | 0.88 mV | typical, Vcm 0.35 V | met |
+| residual_offset | within +-1.5 mV | 0.80 mV | slow_hot, Vcm 0.35 V | met |
 | calibration_cycles | at most 64 | 57 | every run | met |
-| model_agreement | at most 0.8 mV | 1.29 mV (15 of 16 within 0.47 mV) | slow_hot, Vcm 0.35 V, sample 2 | missed, pending after three attempts (doc/attempts/model_agreement.md) |
+| model_agreement | at most 0.8 mV | 0.13 mV | typical, Vcm 0.35 V, sample 2 | met |
 | decision_delay | at most 4 ns | 0.99 ns | slow_hot, Vcm 0.35 V | met |
 | decision_delay_typical (stretch) | at most 2 ns | 0.74 ns | typical | met |
 | preamp_gain | 10 to 14 dB | 11.03 and 12.99 dB | skewed_hot 0.15 V, slow_cold 0.35 V | met |
 | input_noise (estimate) | at most 400 uV | 175 uV | skewed_hot, Vcm 0.15 V | met |
 | supply_current | at most 200 uA | 86.3 uA | typical | met |
-| offset_drift (stretch) | at most 1 mV | 0.35 mV | typical, sample 3 of 3 | met |
+| offset_drift (stretch) | at most 1 mV | 0.23 mV | typical, sample 2 of 3 | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | met |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0, >= 0, >= 0 ns | 0, 0.23 ns, 0.09 ns | routed logic | met |
 | recovery_decisions (own row) | 100 % | 100 % | every corner | met |
 | recovery_settling (own stretch row) | at most 20 % | 58.4 % | skewed_hot, Vcm 0.35 V | missed, stretch |
 
-model_agreement is missed at one of sixteen conditions. There the clocked comparator's trip point moves about half as far per trim code as the DAC's DC weights, which the model uses, and three ways of anchoring the model did not close the gap (doc/notes/model.md). The settling row is the plan's recovery target. Every first decision after a large input is right, but the drawn trim DAC adds about 70 fF to each preamp output, and at the hot corners the clamped output sits deepest (doc/notes/trimdac-output-wiring.md). The offset_drift samples needed little trim, so a part with more offset is expected to drift more (doc/datasheet.md, special cases).
+Every trip search starts with the SR latch held low, because from its metastable operating point it moved single decisions by up to 2.5 mV (doc/notes/sr-latch-start.md). The settling row is the plan's recovery target. Every first decision after a large input is right, but the drawn trim DAC adds about 70 fF to each preamp output, and at the hot corners the clamped output sits deepest (doc/notes/trimdac-output-wiring.md). The offset_drift samples needed little trim, so a part with more offset is expected to drift more (doc/datasheet.md, special cases).
 
 ### Drawn blocks
 

@@ -1,5 +1,7 @@
 # model_agreement: three attempts
 
+The three attempts below missed the row at one condition, and the analysis blamed the comparator. The cause lay in the trip searches instead: they decided with the NAND SR latch at its metastable operating point, and its own resolution moved single decisions by up to 2.5 mV (doc/notes/sr-latch-start.md). With the SR latch held low the clocked trip point follows the DC weights, and the same condition agreed to 0.074 mV. The record is kept because its figures were taken with the old searches.
+
 The row holds the model's residual at the transistors' final code and half state against the transistors' residual, within 0.8 mV at every calibration condition (four corners, Vcm 0.15 and 0.35 V, two mismatch samples). The model (model/equations.py) takes the trim weights from DC block runs: the bit currents by null and gm_in from a test current, with the preamp's outputs balanced (doc/notes/model.md). Every figure below is on the extracted core (preamp, latch and trim DAC from the layout, bias, clamp and SR latch as schematics).
 
 ## Analysis

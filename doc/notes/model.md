@@ -21,7 +21,7 @@ model/fit.py measures every parameter in the deck of the run it is compared with
 
 The outputs sit at balance in every reading, so the nonlinearity of the pair and of the clamps stays out of the weights. At the trip point of every code the loads' and clamps' conductances enter only through the gain that refers the latch's offset, which is why the model needs no term for them.
 
-The calibration bench runs these block runs in the session of its residual search and prints model_residual_mv at the transistors' final code and half state, model_error_mv against the transistors' residual, and the model's own code (model_trim_code) from a noise-free search. They add about 40 to 60 s to each calibration run on the extracted core.
+The calibration bench runs these block runs in the session of its residual search and prints model_residual_mv at the transistors' final code and half state, model_error_mv against the transistors' residual, and the model's own code (model_trim_code) from a noise-free search. With the searches at 100 ps the whole session, block runs and residual together, takes about 25 s alone on the extracted core.
 
 ## First cut: 1.1 to 1.2 mV off at slow_hot
 
@@ -42,4 +42,4 @@ Both came from the trip searches, not from the comparator. Each search decided f
 
 ## In sign-off
 
-The first whole run with this model (`.ci/run` of commit 988934e) agreed within 0.009 to 0.207 mV at 15 of the 16 calibration conditions and missed at slow_hot, Vcm 0.35 V, sample 2, by 1.295 mV. The next (commit 2bf1ec9) gave 0.008 to 0.469 mV and 1.292 mV at the same conditions. The three attempts of doc/attempts/model_agreement.md were all made with the metastable SR latch start. With the start fixed, the calibration bench at that condition gave 0.019 and 0.074 mV for samples 1 and 2 (`signoff sim signoff/sikomp.toml calibration --corner slow_hot --samples 2 --at vcm=0.35`).
+The first whole run with this model (`.ci/run` of commit 988934e) agreed within 0.009 to 0.207 mV at 15 of the 16 calibration conditions and missed at slow_hot, Vcm 0.35 V, sample 2, by 1.295 mV. The next (commit 2bf1ec9) gave 0.008 to 0.469 mV and 1.292 mV at the same conditions. The three attempts of doc/attempts/model_agreement.md were all made with the metastable SR latch start. With the start fixed, the calibration bench at that condition gave 0.019 and 0.074 mV for samples 1 and 2 (`signoff sim signoff/sikomp.toml calibration --corner slow_hot --samples 2 --at vcm=0.35`), and the next whole run (`.ci/run` of commit a5a3bc6) 0.003 to 0.130 mV over all 16 conditions.
