@@ -79,7 +79,8 @@ def main(argv=None):
     for seed, p in zip(range(1, args.samples + 1), samples):
         code, half = equations.search(p)
         print(f"sample {seed}: offset {p.offset_v * 1e3:+.3f} mV, gm_in {p.gm_in_s * 1e6:.1f} uS, "
-              f"unit step {p.bit_currents_a[0] / p.gm_in_s * 1e3:.3f} mV, sigma_n {p.sigma_n_v * 1e6:.0f} uV, "
+              f"unit step {p.bit_currents_a[0] / p.gm_in_s * 1e3:.3f} mV, clocked share {p.clocked_share:.3f}, "
+              f"sigma_n {p.sigma_n_v * 1e6:.0f} uV, "
               f"code {code}, residual {equations.trip_point(p, code, half) * 1e3:+.3f} mV")
 
     moments = population.spread(samples)

@@ -3,12 +3,15 @@
 The trim DAC steers unit currents between the preamp outputs, and the pair must supply the difference
 to bring the outputs back to balance. So at code c and half state h the trip point is
 
-    trip(c, h) = Vos - (I(c, h) - I(reset, 1)) / gm_in,    I(c, h) = sum of c_b * I_b + h * I_half
+    trip(c, h) = Vos - k (I(c, h) - I(reset, 1)) / gm_in,    I(c, h) = sum of c_b * I_b + h * I_half
 
 where Vos is the comparator's trip point at the reset code with the half unit on, the state every
 calibration ends in. At every trip point the outputs are balanced, so the loads' and the clamps'
 conductances enter only through the preamp gain, which refers the latch's own offset to the input and
 is about the same at every code: that part of Vos is the latch term, kept apart for the record.
+k is the share of the DC weights that the clocked comparator sees, 0.95 to 0.97. The latch's kickback
+pulls both outputs down at the edge, and each unit's node gives up its charge to the output its switch
+selects, against the steered current (doc/notes/clocked-trim-weight.md).
 A decision at input v reads high with probability Phi((v - trip) / sigma_n).
 """
 
@@ -31,13 +34,15 @@ class Parameters:
     sigma_n_v: float = 0.0          # input-referred noise, estimate from .noise
     latch_term_v: float = 0.0       # the latch's offset through the gain, a part of offset_v
     gain: float = float("nan")      # preamp differential gain at balance
+    clocked_share: float = 1.0      # k, the share of the DC weights seen at the clock edge
 
     def __post_init__(self):
-        numbers = [self.offset_v, self.gm_in_s, self.half_current_a, self.sigma_n_v, *self.bit_currents_a]
+        numbers = [self.offset_v, self.gm_in_s, self.half_current_a, self.sigma_n_v, self.clocked_share,
+                   *self.bit_currents_a]
         if len(self.bit_currents_a) != BITS or not all(np.isfinite(numbers)):
             raise ValueError(f"parameters need {BITS} bit currents and finite values")
-        if self.gm_in_s <= 0 or self.sigma_n_v < 0:
-            raise ValueError("gm_in must be positive and sigma_n not negative")
+        if self.gm_in_s <= 0 or self.sigma_n_v < 0 or self.clocked_share <= 0:
+            raise ValueError("gm_in and the clocked share must be positive and sigma_n not negative")
 
 
 def steered_current(p, code, half):
@@ -46,8 +51,13 @@ def steered_current(p, code, half):
     return sum(p.bit_currents_a[b] for b in range(BITS) if int(code) >> b & 1) + half * p.half_current_a
 
 
+def dc_shift(p, code, half):
+    """Trip point at a code less that at the reset code with the half unit on, by the DC weights."""
+    return -(steered_current(p, code, half) - steered_current(p, RESET_CODE, 1)) / p.gm_in_s
+
+
 def trip_point(p, code, half):
-    return p.offset_v - (steered_current(p, code, half) - steered_current(p, RESET_CODE, 1)) / p.gm_in_s
+    return p.offset_v + p.clocked_share * dc_shift(p, code, half)
 
 
 def probability_high(p, v, code, half):

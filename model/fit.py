@@ -11,7 +11,7 @@ every reading, so the pair's and the clamps' nonlinearity stays out of them.
 import math
 import re
 
-from model.equations import BITS, RESET_CODE, Parameters
+from model.equations import BITS, RESET_CODE, Parameters, dc_shift
 from sikomp import bench, noise, trip
 
 TEST_SOURCE = "Itest xdut.outn xdut.outp dc 0\n"
@@ -27,6 +27,10 @@ NULL_POINTS = 24
 # the latch term lies within a few millivolts of the preamp's trip point
 OFFSET_WINDOW_V = 8e-3
 OFFSET_STEPS = 9
+# the clocked share of the DC weights comes from a second trip point 16 codes down, about 20 mV away,
+# whose DC trip point may lie 25 mV further out on a part with the largest offset
+SHARE_CODE = 16
+SHARE_WINDOW = "dc vvid -0.06 0.06 0.001"
 
 
 def _output_difference():
@@ -93,6 +97,13 @@ def control(vdd, max_step="100p"):
     lines += bench.code_alters(RESET_CODE, vdd, 1)
     lines += trip.control(-OFFSET_WINDOW_V, OFFSET_WINDOW_V, OFFSET_STEPS, vdd, prefix="model_offset",
                           max_step=max_step, centre="model_centre").splitlines()
+
+    # and at the share code, about its own DC trip point
+    lines += bench.code_alters(SHARE_CODE, vdd, 1)
+    lines += [SHARE_WINDOW, _output_difference(), "meas dc model_share_dc when model_vout=0"]
+    lines += _echo("share_dc", "v", keep="model_share_centre")
+    lines += trip.control(-OFFSET_WINDOW_V, OFFSET_WINDOW_V, OFFSET_STEPS, vdd, prefix="model_share",
+                          max_step=max_step, centre="model_share_centre").splitlines()
     return "\n".join(lines) + "\n"
 
 
@@ -106,7 +117,8 @@ def readings(log):
         if name in found:
             raise ValueError(f"model_{name} printed twice")
         found[name] = float(text)
-    wanted = ["trip_plus", "trip_minus", "trip_preamp", "swing", "gain_1k"] + [f"null_{b}" for b in range(BITS + 1)]
+    wanted = ["trip_plus", "trip_minus", "trip_preamp", "swing", "gain_1k", "share_dc"]
+    wanted += [f"null_{b}" for b in range(BITS + 1)]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise ValueError(f"block runs printed no {', '.join(missing)}")
@@ -114,6 +126,10 @@ def readings(log):
     if at_end:
         raise ValueError("the trip point at the reset code lies at an end of its window")
     found["offset"] = offset
+    share, at_end = trip.parse(log, prefix="model_share")
+    if at_end:
+        raise ValueError(f"the trip point at code {SHARE_CODE} lies at an end of its window")
+    found["share"] = share
     return found
 
 
@@ -132,9 +148,15 @@ def parameters(values, frequency_hz, density):
         raise ValueError(f"a bit steers no current or the wrong way: {currents}")
     gain = gm_in * values["swing"] / GM_TEST_A
     sigma_n = noise.input_referred(frequency_hz, density, values["gain_1k"])
+    dc_weights = Parameters(offset_v=values["offset"], gm_in_s=gm_in, bit_currents_a=tuple(currents[:BITS]),
+                            half_current_a=currents[BITS])
+    share = (values["share"] - values["offset"]) / dc_shift(dc_weights, SHARE_CODE, 1)
+    if not 0 < share < 2:
+        raise ValueError(f"the trip point moved {share:.3g} times the DC weights from code {RESET_CODE} to {SHARE_CODE}")
     return Parameters(offset_v=values["offset"], gm_in_s=gm_in, bit_currents_a=tuple(currents[:BITS]),
                       half_current_a=currents[BITS], sigma_n_v=sigma_n,
-                      latch_term_v=values["offset"] - (values["trip_preamp"] - currents[BITS] / gm_in), gain=gain)
+                      latch_term_v=values["offset"] - (values["trip_preamp"] - currents[BITS] / gm_in), gain=gain,
+                      clocked_share=share)
 
 
 def from_run(log, folder):
@@ -149,6 +171,7 @@ def report(p):
              f"model_gm_in_us = {p.gm_in_s * 1e6:.3f}",
              f"model_gain_db = {20 * math.log10(p.gain):.3f}",
              f"model_sigma_n_uv = {p.sigma_n_v * 1e6:.2f}",
+             f"model_clocked_share = {p.clocked_share:.4f}",
              f"model_half_na = {p.half_current_a * 1e9:.2f}"]
     lines += [f"model_bit{b}_na = {p.bit_currents_a[b] * 1e9:.2f}" for b in range(BITS)]
     return lines

@@ -10,7 +10,7 @@ import numpy as np
 
 from model import equations
 
-FIELDS = ("offset_v", "gm_in_s", "sigma_n_v")
+FIELDS = ("offset_v", "gm_in_s", "sigma_n_v", "clocked_share")
 # units in the steered groups: 63 whole units and the half unit
 UNITS = 2 ** equations.BITS - 0.5
 
@@ -45,9 +45,10 @@ def draw(moments, count, rng):
     weights = np.array([2.0 ** b for b in range(equations.BITS)] + [0.5])
     mismatch = moments["unit_mismatch"][1] / np.sqrt(weights) * rng.standard_normal((count, len(weights)))
     currents = units[:, None] * weights * (1 + mismatch)
-    sigma_n = moments["sigma_n_v"][0]
+    sigma_n, share = moments["sigma_n_v"][0], moments["clocked_share"][0]
     return [equations.Parameters(offset_v=offsets[k], gm_in_s=gms[k], bit_currents_a=tuple(currents[k, :-1]),
-                                 half_current_a=currents[k, -1], sigma_n_v=sigma_n) for k in range(count)]
+                                 half_current_a=currents[k, -1], sigma_n_v=sigma_n, clocked_share=share)
+            for k in range(count)]
 
 
 def calibrate(parts, rng):

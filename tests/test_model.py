@@ -82,8 +82,10 @@ def test_bad_parameters_are_refused(bits, gm):
 
 
 def readings():
+    # code 16 steers 4 uA less than code 32, 20 mV of DC weight, of which 19.2 mV reach the decision
     values = {"trip_plus": -1e-3 - 1.25e-3, "trip_minus": -1e-3 + 1.25e-3, "trip_preamp": -1e-3,
-              "swing": 10e-3, "gain_1k": 4.0, "offset": -1.5e-3, "null_5": 8e-6, "null_6": -0.125e-6}
+              "swing": 10e-3, "gain_1k": 4.0, "offset": -1.5e-3, "null_5": 8e-6, "null_6": -0.125e-6,
+              "share_dc": 19e-3, "share": -1.5e-3 + 19.2e-3}
     values.update({f"null_{b}": -UNIT_A * 2 ** b for b in range(5)})
     return values
 
@@ -105,6 +107,9 @@ def test_fit_known_parameters():
     assert p.latch_term_v == pytest.approx(0.125e-3)
     assert p.gain == pytest.approx(200e-6 * 10e-3 / 0.5e-6)
     assert p.sigma_n_v == pytest.approx(np.sqrt(np.pi / 2 * 1e-12 * 1e7) / 4, rel=0.05)
+    assert p.clocked_share == pytest.approx(0.96)
+    assert equations.trip_point(p, 16, 1) == pytest.approx(17.7e-3)
+    assert equations.trip_point(p, 48, 1) == pytest.approx(-1.5e-3 - 0.96 * 20e-3)
 
 
 def test_fit_refuses_swapped_test_current_or_bit_sign():
@@ -116,6 +121,21 @@ def test_fit_refuses_swapped_test_current_or_bit_sign():
     wrong_way["null_3"] = -wrong_way["null_3"]
     with pytest.raises(ValueError):
         fit.parameters(wrong_way, *spectrum())
+    # the trip point at code 16 below the offset instead of above it
+    share_swapped = readings()
+    share_swapped["share"] = -1.5e-3 - 19.2e-3
+    with pytest.raises(ValueError):
+        fit.parameters(share_swapped, *spectrum())
+
+
+def test_clocked_share_scales_every_step_from_the_reset_state():
+    full, compressed = part(1e-3), equations.Parameters(**{**part(1e-3).__dict__, "clocked_share": 0.5})
+    for code, half in ((30, 1), (33, 0), (0, 0), (63, 1)):
+        step = equations.trip_point(full, code, half) - 1e-3
+        assert equations.trip_point(compressed, code, half) - 1e-3 == pytest.approx(0.5 * step)
+    assert equations.trip_point(compressed, 32, 1) == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        equations.Parameters(**{**part(1e-3).__dict__, "clocked_share": 0.0})
 
 
 def block_run_log():
@@ -125,11 +145,13 @@ def block_run_log():
 def test_readings_from_a_log():
     values = fit.readings(block_run_log())
     assert values["trip_preamp"] == pytest.approx(-0.969202e-3)
-    assert values["null_5"] == pytest.approx(8.53398e-6)
-    assert values["offset"] == pytest.approx(-2.016e-3, abs=0.001e-3)
+    assert values["null_5"] == pytest.approx(8.53366e-6)
+    assert values["offset"] == pytest.approx(-2.60983e-3, abs=0.001e-3)
+    assert values["share_dc"] == pytest.approx(19.6738e-3)
+    assert values["share"] == pytest.approx(17.5644e-3, abs=0.001e-3)
 
 
-@pytest.mark.parametrize("change", ["drop", "twice", "garble", "offset_at_end"])
+@pytest.mark.parametrize("change", ["drop", "twice", "garble", "offset_at_end", "share_at_end", "no_share_dc"])
 def test_readings_refuse_a_broken_log(change):
     log = block_run_log()
     if change == "drop":
@@ -138,8 +160,12 @@ def test_readings_refuse_a_broken_log(change):
         log += "model_null_3_a = 2.1e-06\n"
     elif change == "garble":
         log = log.replace("model_swing_v = ", "model_swing_v = x")
+    elif change == "offset_at_end":
+        log = log.replace("model_offset_v = -0.00260983", "model_offset_v = -0.00895")
+    elif change == "share_at_end":
+        log = log.replace("model_share_v = 0.0175644", "model_share_v = 0.02766")
     else:
-        log = log.replace("model_offset_v = -0.00201607", "model_offset_v = -0.00895")
+        log = log.replace("model_share_dc_v", "model_share_centre_v")
     with pytest.raises(ValueError):
         fit.readings(log)
 

@@ -72,7 +72,7 @@ During calibration both inputs must be tied to the same node. The microcontrolle
 
 The residual offset after calibration is within -0.14 to 0.80 mV over every calibration run of sign-off (four corners, Vcm 0.15 and 0.35 V, two mismatch samples each). One trim step is about 1.3 mV at typical, so rounding leaves up to about half a step, plus the unevenness of the DAC's steps.
 
-The model of errors and noise gives the residual distribution over many parts, and the chance that a decision is wrong at a given overdrive once noise is counted. Fitted on eight mismatch samples of the extracted core at typical, Vcm 0.25 V (`python3 -m model --corner typical --vcm 0.25 --samples 8 --netlists` on the extracted preamp, latch and trim DAC, 2026-12-26), it gave a residual of 0.41 mV rms and 1.23 mV at worst over 10,000 parts, none beyond 1.5 mV, with 150 uV rms of noise. A decision at 1 mV of overdrive is then wrong with a chance of 6e-3, at 1.26 mV of 4e-4, and at 2 mV of 2e-11. These figures come from the model, not from a transistor run. In sign-off the model agreed with the transistors on the residual within 0.13 mV at all 16 calibration conditions (model_agreement, at most 0.8 mV).
+The model of errors and noise gives the residual distribution over many parts, and the chance that a decision is wrong at a given overdrive once noise is counted. Its trip point at a code is the offset at the reset code plus the steered currents over gm_in, of which the clocked comparator sees 0.95 to 0.97 (doc/notes/model.md). Fitted on eight mismatch samples of the extracted core at typical, Vcm 0.25 V (`python3 -m model --corner typical --vcm 0.25 --samples 8 --netlists` on the extracted preamp, latch and trim DAC, 2026-12-26), it gave a residual of 0.39 mV rms and 1.20 mV at worst over 10,000 parts, none beyond 1.5 mV, with 150 uV rms of noise. A decision at 1 mV of overdrive is then wrong with a chance of 4e-3, at 1.26 mV of 2e-4, and at 2 mV of 6e-12. These figures come from the model, not from a transistor run. In sign-off (`.ci/run` of commit a5a3bc6) the model agreed with the transistors on the residual within 0.13 mV at all 16 calibration conditions (model_agreement, at most 0.8 mV). That model had no share factor, and with it the calibration bench at typical and slow_hot, Vcm 0.35 V, gave 0.004 to 0.037 mV (`signoff sim signoff/sikomp.toml calibration --samples 2`).
 
 ![Residual offset after calibration, model](plot-model-residual.png)
 

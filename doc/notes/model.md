@@ -2,9 +2,9 @@
 
 The model (model/equations.py) is the comparator's transfer from trim code to trip point. The trim DAC steers unit currents from one preamp output to the other, and at the trip point the pair must supply the difference, so
 
-    trip(c, h) = Vos - (I(c, h) - I(32, 1)) / gm_in
+    trip(c, h) = Vos - k (I(c, h) - I(32, 1)) / gm_in
 
-with I(c, h) the sum of the currents of the set bits and, with h = 1, of the half unit. Vos is the clocked comparator's trip point at the reset code with the half unit on. A decision at input v reads high with probability Phi((v - trip) / sigma_n). The search in the model is the logic's search: MSB first, seven votes a bit, then the half unit on.
+with I(c, h) the sum of the currents of the set bits and, with h = 1, of the half unit. Vos is the clocked comparator's trip point at the reset code with the half unit on, and k, 0.95 to 0.97, is the share of the DC weights that the clocked comparator sees (clocked-trim-weight.md). A decision at input v reads high with probability Phi((v - trip) / sigma_n). The search in the model is the logic's search: MSB first, seven votes a bit, then the half unit on.
 
 ## Parameters
 
@@ -16,6 +16,7 @@ model/fit.py measures every parameter in the deck of the run it is compared with
 | bit and half currents | input held at the preamp's trip point, the part switched, and Itest swept to the current that balances the outputs again |
 | gain | output swing for the test current, times gm_in |
 | Vos | clocked bisection at code 32, half unit on, +-8 mV around the preamp's trip point in 9 halvings |
+| k | the same bisection at code 16 about its DC trip point, over the shift that the DC weights give from code 32 |
 | latch term | Vos less the preamp's DC trip point at the same state (printed, part of Vos) |
 | sigma_n | .noise of the preamp at its trip point, latch precharged, output rms over the gain at 1 kHz (the noise bench's method) |
 
