@@ -1,0 +1,8 @@
+* Behavioural stand-in for the comparator top: the preamp outputs balance at dc_trip, and the clocked decision trips latch_term above that
+.subckt sikomp_analog vdd vss inp inn clk iref out outb trim5 trim4 trim3 trim2 trim1 trim0 half
+Boutp outp vss v = 0.4 + 2 * (v(inp) - v(inn) - {dc_trip})
+Boutn outn vss v = 0.4 - 2 * (v(inp) - v(inn) - {dc_trip})
+Bout out vss v = {vdd} * (v(clk) > {vdd/2} && v(inp) - v(inn) > {dc_trip} + {latch_term} ? 1 : 0)
+Boutb outb vss v = {vdd} - v(out)
+Riref iref vdd 100k
+.ends sikomp_analog

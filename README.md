@@ -22,7 +22,7 @@ The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diod
 
 ## Results
 
-The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit a5a3bc6 on 2026-12-26, 32.0 minutes on 8 cores with another job on two of them. The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp and SR latch are schematics, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. In this run all four configurations gave SIGNOFF PASS, and signoff/pending is empty.
+The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit 1257c4d on 2026-12-26, 29.0 minutes on 8 cores. The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp and SR latch are schematics, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. In this run all four configurations gave SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operat
 | trim_range | at least 25 mV | 34.35 mV | fast_cold, Vcm 0.35 V | met |
 | residual_offset | within +-1.5 mV | 0.80 mV | slow_hot, Vcm 0.35 V | met |
 | calibration_cycles | at most 64 | 57 | every run | met |
-| model_agreement | at most 0.8 mV | 0.13 mV | typical, Vcm 0.35 V, sample 2 | met |
+| model_agreement | at most 0.8 mV | 0.052 mV | slow_cold, Vcm 0.35 V, sample 1 | met |
 | decision_delay | at most 4 ns | 0.99 ns | slow_hot, Vcm 0.35 V | met |
 | decision_delay_typical (stretch) | at most 2 ns | 0.74 ns | typical | met |
 | preamp_gain | 10 to 14 dB | 11.03 and 12.99 dB | skewed_hot 0.15 V, slow_cold 0.35 V | met |

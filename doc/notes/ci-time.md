@@ -1,26 +1,28 @@
 # CI time
 
-The trip searches now start with the SR latch held low, which lets them run at 100 ps and the deck's reltol of 1e-4 instead of 20 ps and 1e-5, and the calibration transients (calibration and drift benches) end 2 ns after DONE rises and take steps of up to 500 ps outside the 2 ns decision windows (sr-latch-start.md, time-step.md). Alone on the machine, one calibration run at slow_hot then took 163 s for the transient and 23 s for the model's block runs and the residual search, against about 213 s and 100 s before, a drift sample 210 s against about 330 s, and an offset sample 11 s against about 15 s.
+The trip searches now start with the SR latch held low, which lets them run at 100 ps and the deck's reltol of 1e-4 instead of 20 ps and 1e-5, and the calibration transients (calibration and drift benches) end 2 ns after DONE rises, and they and the function bench take steps of up to 500 ps outside the 2 ns decision windows (sr-latch-start.md, time-step.md). Alone on the machine, one calibration run at slow_hot then took 163 s for the transient and 23 s for the model's block runs and the residual search, against about 213 s and 100 s before, a drift sample 210 s against about 330 s, and an offset sample 11 s against about 15 s.
 
-The first whole run with these changes, `.ci/run` on a clean clone of commit a5a3bc6 on 2026-12-26, took 32 min 1 s and exited 0. Another job kept two to three of the eight cores busy for the whole run, so every bench ran slower than it would have alone. The spec check of `signoff run signoff/sikomp.toml` took 1,772 s, against 2,045 s in the run of 2bf1ec9 below, and pytest 32 s.
+The run of commit 1257c4d, which adds the model's second trip point (about 10 s a calibration run), took 28 min 57 s on a clean clone with nothing else running, 2026-12-26, and exited 0. The spec check of `signoff run signoff/sikomp.toml` took 1,596 s and kept 7.7 cores busy, and pytest 33 s. The benches, timed by benches/bench_times.py:
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) |
 |---|---|---|---|
-| calibration | 16 | 4426 | 296 |
-| delay | 5 | 243 | 50 |
-| drift | 3 | 878 | 299 |
-| flow | 1 | 127 | 127 |
-| function | 5 | 2540 | 511 |
-| gain | 10 | 25 | 3 |
-| logic | 1 | 32 | 32 |
-| noise | 10 | 28 | 4 |
-| offset | 160 | 2229 | 20 |
-| recovery | 10 | 1851 | 219 |
-| supply | 1 | 280 | 280 |
-| trim | 160 | 1010 | 10 |
-| all | | 13668 | |
+| calibration | 16 | 4164 | 284 |
+| delay | 5 | 222 | 46 |
+| drift | 3 | 752 | 252 |
+| flow | 1 | 106 | 106 |
+| function | 5 | 2174 | 443 |
+| gain | 10 | 24 | 3 |
+| logic | 1 | 31 | 31 |
+| noise | 10 | 25 | 3 |
+| offset | 160 | 2036 | 18 |
+| recovery | 10 | 1593 | 176 |
+| supply | 1 | 242 | 242 |
+| trim | 160 | 957 | 10 |
+| all | | 12326 | |
 
-The unchanged recovery bench took 1,851 s against 1,560 to 1,789 s in the earlier runs, which puts the slowdown from the other job at about 20%.
+The margin to 30 minutes is about 3%, less than the 10% that two runs of the same work differed by between machines (below). The recovery bench's rows come last in the configuration, so its ten runs of about 3 minutes start when the calibration runs end and make the tail of the spec check. The offset bench has since moved its search next to the preamp's DC trip point (benches/offset.py): a DC sweep, then four halvings of +-4 mV instead of seven of +-32 mV, for the same 0.5 mV, with the old search as the fallback. At slow_hot, Vcm 0.35 V a run then took about 7 s against 11 s, and the four samples read -0.53, -1.29, -0.42 and 0.73 mV against -0.75, -1.25, -0.25 and 0.75 mV on the old grid. Over 160 runs that is about 600 s of bench time. What is left to cut would change a measurement, such as steps longer than 100 ps between the decisions of the recovery bench.
+
+The run of commit a5a3bc6 before it took 32 min 1 s while another job kept two to three cores busy (spec check 1,772 s, bench total 13,668 s).
 
 ## Earlier runs
 

@@ -43,4 +43,4 @@ Both came from the trip searches, not from the comparator. Each search decided f
 
 ## In sign-off
 
-The first whole run with this model (`.ci/run` of commit 988934e) agreed within 0.009 to 0.207 mV at 15 of the 16 calibration conditions and missed at slow_hot, Vcm 0.35 V, sample 2, by 1.295 mV. The next (commit 2bf1ec9) gave 0.008 to 0.469 mV and 1.292 mV at the same conditions. The three attempts of doc/attempts/model_agreement.md were all made with the metastable SR latch start. With the start fixed, the calibration bench at that condition gave 0.019 and 0.074 mV for samples 1 and 2 (`signoff sim signoff/sikomp.toml calibration --corner slow_hot --samples 2 --at vcm=0.35`), and the next whole run (`.ci/run` of commit a5a3bc6) 0.003 to 0.130 mV over all 16 conditions.
+The first whole run with this model (`.ci/run` of commit 988934e) agreed within 0.009 to 0.207 mV at 15 of the 16 calibration conditions and missed at slow_hot, Vcm 0.35 V, sample 2, by 1.295 mV. The next (commit 2bf1ec9) gave 0.008 to 0.469 mV and 1.292 mV at the same conditions. The three attempts of doc/attempts/model_agreement.md were all made with the metastable SR latch start. With the start fixed, the calibration bench at that condition gave 0.019 and 0.074 mV for samples 1 and 2 (`signoff sim signoff/sikomp.toml calibration --corner slow_hot --samples 2 --at vcm=0.35`), and the next whole run (`.ci/run` of commit a5a3bc6) 0.003 to 0.130 mV over all 16 conditions. With the clocked share k added, the run of commit 1257c4d gave 0.001 to 0.052 mV.
