@@ -22,12 +22,12 @@ The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diod
 
 ## Results
 
-The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit 1257c4d on 2026-12-26, 29.0 minutes on 8 cores. The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp and SR latch are schematics, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. In this run all four configurations gave SIGNOFF PASS, and signoff/pending is empty.
+The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit be2d371 on 2026-12-26, 27.0 minutes on 8 cores. The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp and SR latch are schematics, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. In this run all four configurations gave SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
 | function_typical, function_corners | 100 % | 100 % | all five corners | met |
-| offset_untrimmed | within +-25 mV | -2.75 mV | every corner, one sample each | met |
+| offset_untrimmed | within +-25 mV | -3.11 mV | slow_hot, Vcm 0.15 V, sample 15 | met |
 | trim_range | at least 25 mV | 34.35 mV | fast_cold, Vcm 0.35 V | met |
 | residual_offset | within +-1.5 mV | 0.80 mV | slow_hot, Vcm 0.35 V | met |
 | calibration_cycles | at most 64 | 57 | every run | met |

@@ -1,28 +1,28 @@
 # CI time
 
-The trip searches now start with the SR latch held low, which lets them run at 100 ps and the deck's reltol of 1e-4 instead of 20 ps and 1e-5, and the calibration transients (calibration and drift benches) end 2 ns after DONE rises, and they and the function bench take steps of up to 500 ps outside the 2 ns decision windows (sr-latch-start.md, time-step.md). Alone on the machine, one calibration run at slow_hot then took 163 s for the transient and 23 s for the model's block runs and the residual search, against about 213 s and 100 s before, a drift sample 210 s against about 330 s, and an offset sample 11 s against about 15 s.
+The trip searches start with the SR latch held low, which lets them run at 100 ps and the deck's reltol of 1e-4 instead of 20 ps and 1e-5. The calibration transients (calibration and drift benches) end 2 ns after DONE rises, and they and the function bench take steps of up to 500 ps outside the 2 ns decision windows (sr-latch-start.md, time-step.md). The offset bench searches next to the preamp's DC trip point (benches/offset.py): a DC sweep, then four halvings of +-4 mV instead of seven of +-32 mV, for the same 0.5 mV, with the old search as the fallback. Alone on the machine, one calibration run at slow_hot took 163 s for the transient and 23 s for the model's block runs and the residual search, against about 213 s and 100 s before, a drift sample 210 s against about 330 s, and an offset sample 7 s against about 15 s. At slow_hot, Vcm 0.35 V the four offset samples read -0.53, -1.29, -0.42 and 0.73 mV with the centred search against -0.75, -1.25, -0.25 and 0.75 mV on the old grid.
 
-The run of commit 1257c4d, which adds the model's second trip point (about 10 s a calibration run), took 28 min 57 s on a clean clone with nothing else running, 2026-12-26, and exited 0. The spec check of `signoff run signoff/sikomp.toml` took 1,596 s and kept 7.7 cores busy, and pytest 33 s. The benches, timed by benches/bench_times.py:
+One run of .ci/run on a clean clone of commit be2d371, 8 cores and nothing else running, 2026-12-26, took 26 min 59 s and exited 0. The spec check of `signoff run signoff/sikomp.toml` took 1,484 s, and pytest 30 s. The benches, timed from their run folders by benches/bench_times.py:
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) |
 |---|---|---|---|
-| calibration | 16 | 4164 | 284 |
-| delay | 5 | 222 | 46 |
-| drift | 3 | 752 | 252 |
-| flow | 1 | 106 | 106 |
-| function | 5 | 2174 | 443 |
-| gain | 10 | 24 | 3 |
-| logic | 1 | 31 | 31 |
-| noise | 10 | 25 | 3 |
-| offset | 160 | 2036 | 18 |
-| recovery | 10 | 1593 | 176 |
-| supply | 1 | 242 | 242 |
-| trim | 160 | 957 | 10 |
-| all | | 12326 | |
+| calibration | 16 | 4042 | 276 |
+| delay | 5 | 217 | 44 |
+| drift | 3 | 722 | 242 |
+| flow | 1 | 93 | 93 |
+| function | 5 | 2090 | 426 |
+| gain | 10 | 23 | 3 |
+| logic | 1 | 30 | 30 |
+| noise | 10 | 26 | 3 |
+| offset | 160 | 1462 | 14 |
+| recovery | 10 | 1582 | 170 |
+| supply | 1 | 236 | 236 |
+| trim | 160 | 879 | 8 |
+| all | | 11403 | |
 
-The margin to 30 minutes is about 3%, less than the 10% that two runs of the same work differed by between machines (below). The recovery bench's rows come last in the configuration, so its ten runs of about 3 minutes start when the calibration runs end and make the tail of the spec check. The offset bench has since moved its search next to the preamp's DC trip point (benches/offset.py): a DC sweep, then four halvings of +-4 mV instead of seven of +-32 mV, for the same 0.5 mV, with the old search as the fallback. At slow_hot, Vcm 0.35 V a run then took about 7 s against 11 s, and the four samples read -0.53, -1.29, -0.42 and 0.73 mV against -0.75, -1.25, -0.25 and 0.75 mV on the old grid. Over 160 runs that is about 600 s of bench time. What is left to cut would change a measurement, such as steps longer than 100 ps between the decisions of the recovery bench.
+The margin to 30 minutes is about 10%, as large as the spread between two runs of the same work on different machines (below). The recovery bench's rows come last in the configuration, so its ten runs of about 3 minutes start when the calibration runs end and make the tail of the spec check. What is left to cut would change a measurement, such as steps longer than 100 ps between the decisions of the recovery bench.
 
-The run of commit a5a3bc6 before it took 32 min 1 s while another job kept two to three cores busy (spec check 1,772 s, bench total 13,668 s).
+The run before it, of commit 1257c4d with the old offset search, took 28 min 57 s (spec check 1,596 s, bench total 12,326 s, offset 2,036 s). The one before that, of commit a5a3bc6 without the model's clocked share, took 32 min 1 s while another job kept two to three cores busy (spec check 1,772 s, bench total 13,668 s).
 
 ## Earlier runs
 
