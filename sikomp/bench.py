@@ -167,8 +167,7 @@ def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells
     """The comparator with the calibration logic in the loop, from reset, on a PWL differential input.
 
     The logic runs through d_cosim, or as the kit's standard cells in transistors with cells=True.
-    max_step bounds the time step: a decision a fraction of a millivolt from the trip point needs 20 ps,
-    because 100 ps moves trip points by up to 0.3 mV (doc/notes/time-step.md).
+    max_step bounds the time step (doc/notes/time-step.md has what each run needs).
     decision_step, where given, holds the step there for 2 ns after each rising edge, and max_step then
     bounds it only in the rest of the cycle.
     until_done ends the run 2 ns after DONE rises, or at stop_s if it never does.
