@@ -13,17 +13,12 @@ from sikomp import bench, measure, sequence, trip
 # seven halvings of +-2.5 mV leave 0.04 mV; a residual beyond the window reads as its end and fails
 SEARCH_V = 2.5e-3
 STEPS = 7
-# the first edge after the longest allowed search (64 cycles from reset release)
-CALIBRATION_EDGES = 65
 
 
 def main():
     setup = bench.setup_from_environment()
-    stop = sequence.edge(CALIBRATION_EDGES)
-    _, waves = bench.whole_circuit(setup, "calibration from reset", [(0.0, 0.0)], stop, "calibration",
-                                   max_step="500p", decision_step=50e-12, until_done=True)
-    t, vdd = waves["time"], setup.vdd
-    done_at, code, half = sequence.calibrated(t, waves, vdd, t[-1] - 1e-9)
+    vdd = setup.vdd
+    done_at, code, half = bench.calibration_from_reset(setup)
     print(f"trim_code = {code}")
     print(f"half_state = {half}")
     print(f"cycles = {measure.cycles(sequence.RESET_RELEASE_S, done_at, sequence.PERIOD_S)}")

@@ -5,12 +5,10 @@ import re
 import sys
 import time
 
-from sikomp import bench, sequence, trip
+from sikomp import bench, trip
 
 CALIBRATION_C = 25
 ENDS_C = (-40, 85)
-# the calibration bench's run: the first edge after the longest allowed search (64 cycles from reset release)
-CALIBRATION_EDGES = 65
 # nine halvings of +-10 mV leave 0.04 mV, as the calibration bench's residual search does
 SEARCH_V = 10e-3
 STEPS = 9
@@ -108,10 +106,7 @@ def main():
 
     # calibration at 25 C
     started = time.monotonic()
-    stop = sequence.edge(CALIBRATION_EDGES)
-    _, waves = bench.whole_circuit(setup, "calibration from reset", [(0.0, 0.0)], stop, "calibration",
-                                   max_step="500p", decision_step=50e-12, until_done=True)
-    _, code, half = sequence.calibrated(waves["time"], waves, setup.vdd, waves["time"][-1] - 1e-9)
+    _, code, half = bench.calibration_from_reset(setup)
     calibration_s = time.monotonic() - started
     print(f"trim_code = {code}")
     print(f"half_state = {half}")

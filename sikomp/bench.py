@@ -216,6 +216,15 @@ def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells
     return spice.values(log), waves
 
 
+def calibration_from_reset(setup):
+    """The calibration with its inputs shorted, from reset release until DONE, with 50 ps steps where the
+    latch decides. Returns the time DONE rose and the code and half state read 1 ns before the end."""
+    stop = sequence.edge(sequence.STIMULUS_EDGE)
+    _, waves = whole_circuit(setup, "calibration from reset", [(0.0, 0.0)], stop, "calibration",
+                             max_step="500p", decision_step=50e-12, until_done=True)
+    return sequence.calibrated(waves["time"], waves, setup.vdd, waves["time"][-1] - 1e-9)
+
+
 def plain_deck(setup, path, **params):
     """One of the sign-off decks as our own run: models and leaf cells after its title, parameters last."""
     lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
