@@ -6,4 +6,6 @@
 .include $ROOT/circuits/trimdac.spice
 .include $ROOT/circuits/latch.spice
 .include $ROOT/circuits/srlatch.spice
+.include $ROOT/circuits/ctamp.spice
+.include $ROOT/circuits/outsel.spice
 .include $ROOT/circuits/sikomp.spice

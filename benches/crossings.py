@@ -1,5 +1,6 @@
 """Each block's shortest bench and the function bench at the crossings of the specification's ranges
-that are no sign-off corner, on the schematic. Writes the markdown table of doc/crossings.md."""
+that are no sign-off corner, on the extracted core (preamp, latch and trim DAC from build/extracted/)
+with the other blocks as schematics. Writes the markdown table of doc/crossings.md."""
 
 import argparse
 import os
@@ -31,7 +32,7 @@ def run_one(job):
     corner, vcm, name, source, post = job
     folder = ROOT / "build/run/crossings" / corner / f"{name}_{vcm:.2f}"
     try:
-        setup = bench.standalone(corner, folder=folder)
+        setup = bench.standalone(corner, folder=folder, extracted=True)
         if source.endswith(".sp"):
             text = bench.plain_deck(setup, ROOT / source, vcm=vcm)
             figures = spice.values(bench.run(setup, text, "run"))
@@ -42,7 +43,8 @@ def run_one(job):
                     raise RuntimeError(f"{post}: {done.stderr.strip().splitlines()[-1:]}")
                 figures.update(spice.values(done.stdout))
         else:
-            command = [sys.executable, "-m", source, "--corner", corner, "--vcm", str(vcm), "--folder", str(folder)]
+            command = [sys.executable, "-m", source, "--corner", corner, "--vcm", str(vcm), "--folder", str(folder),
+                       "--extracted"]
             done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                                   capture_output=True, text=True)
             if done.returncode:
@@ -99,9 +101,10 @@ def main():
     print()
     print("# Crossings")
     print()
-    print("Each block's shortest bench and the whole-circuit function bench, run once on the schematic at the "
-          "crossings of the specification's ranges that are no sign-off corner. Trim reach is the nominal "
-          "device (no mismatch draw). The function bench calibrates from reset with the logic in the loop.")
+    print("Each block's shortest bench and the whole-circuit function bench, run once at the crossings of the "
+          "specification's ranges that are no sign-off corner, on the extracted preamp, latch and trim DAC with "
+          "the other blocks as schematics and the top's estimated wire loads. Trim reach is the nominal device "
+          "(no mismatch draw). The function bench calibrates from reset with the logic in the loop.")
     print()
     print("\n".join(lines))
     print()

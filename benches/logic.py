@@ -35,6 +35,10 @@ def figures(bench_text, reset_text):
     return {
         "failures": figure(bench_text, "failures") + figure(reset_text, "wrong_results"),
         "unknown_outputs": figure(reset_text, "unknown_outputs"),
+        "cycles_clocked": figure(bench_text, "cycles_clocked"),
+        "cycles_continuous": figure(bench_text, "cycles_continuous"),
+        "wake_edges": figure(bench_text, "wake_edges"),
+        "restart_edges": figure(bench_text, "restart_edges"),
     }
 
 

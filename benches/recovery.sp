@@ -13,6 +13,9 @@ Vtrim2 trim2 0 0
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 Vhalf half 0 0
+Vgroup2 group2 0 0
+Vgroup1 group1 0 0
+Vgroup0 group0 0 0
 
 * The input sits at the code's trip point plus a large value from the operating point on,
 * and steps 1 ns after the first edge (10 ns) to 5 mV on the other side. The edge at 30 ns decides it.

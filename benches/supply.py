@@ -2,7 +2,9 @@
 
 The average is taken over the first 20 cycles of the search from reset, where the logic toggles
 most. A whole calibration and decision sequence in transistors runs past 13 minutes of CPU. The
-time step may grow to 500 ps here, because no decision near its trip point is judged."""
+time step may grow to 500 ps here, because no decision near its trip point is judged.
+The cell netlist is the synthesised one, before clock-tree synthesis, so the clock tree's buffers of
+the routed logic are not in the figure."""
 
 import sys
 

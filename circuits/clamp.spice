@@ -13,8 +13,8 @@ XMREPN gate gate replica vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1
 XMREPP vss vss replica replica sg13_lv_pmos w=19.32u l=0.5u ng=4 m=1
 
 * followers
-* 8 um keeps the follower near weak inversion up to the 24 uA that the sinks draw at code 0,
-* which holds a starved output 150 to 200 mV below its quiescent level. L of 0.5 um for the low threshold.
+* 8 um keeps the follower in moderate inversion at the 24 uA that the sinks draw at code 0, which
+* holds a starved output 150 to 200 mV below its quiescent level. L of 0.5 um for the low threshold.
 XMCLAMPP vdd gate outp vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1
 XMCLAMPN vdd gate outn vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Device sizes of bias, preamp and trim DAC cells from the gm/ID tables, and the latch's regeneration from the delay table."""
+"""Device sizes of bias, preamp, trim DAC cells and CT amp from the gm/ID tables, and the latch's regeneration from the delay table."""
 
 import bisect
 import json
@@ -196,6 +196,66 @@ def latch_tau(delay, temp, nmos, pmos):
                       f"with a PMOS of L {pmos.l_um:g} um at {temp:g} C")
 
 
+def size_ctamp(nmos, pmos, targets, reference, load):
+    """CT amp devices: feeds as fractions of a reference finger, tail and pair replicas as single fingers of
+    their originals, the common-mode replica at the preamp load's density, inverters as given."""
+    process, ct = targets["process"], targets["ctamp"]
+    temp, grid = process["size_temp_c"], process["grid_um"]
+    finger_w = on_grid(reference.w_um / reference.ng, grid)
+    finger_current = reference.id_a / reference.ng
+
+    def feed(name, current):
+        width = on_grid(finger_w * current / finger_current, grid)
+        return characterize(pmos, Device(name, MODELS["pmos"], width, reference.l_um, 1, 1, current), temp,
+                            vds=ct["feed_vds_v"])
+
+    # tail in fingers at its density, and one finger of it for the replica
+    tail_current = ct["tail_current_a"]
+    tail_l = on_grid(ct["tail_l_um"], grid)
+    tail_ng, tail_w = fingers(tail_current * 1e6 / ct["tail_density_ua_um"], ct["tail_finger_um"], process)
+    tail_finger = on_grid(tail_w / tail_ng, grid)
+    tail = characterize(nmos, Device("XMTAIL", MODELS["nmos"], tail_w, tail_l, tail_ng, 1, tail_current), temp,
+                        vds=ct["tail_vds_v"])
+
+    def tail_fingers(name, count):
+        return characterize(nmos, Device(name, MODELS["nmos"], on_grid(tail_finger * count, grid), tail_l, count, 1,
+                                         tail_current / tail_ng * count), temp, vds=ct["tail_vds_v"])
+
+    # pair, and one finger of it for the replica
+    pair_w, pair_l, pair_ng = on_grid(ct["pair_w_um"], grid), on_grid(ct["pair_l_um"], grid), ct["pair_fingers"]
+    if pair_w / pair_ng < process["min_finger_um"]:
+        raise SizingError(f"[ctamp] pair finger of {pair_w / pair_ng:g} um below the minimum")
+    pair = [characterize(nmos, Device(name, MODELS["nmos"], pair_w, pair_l, pair_ng, 1, tail_current / 2), temp,
+                         vds=ct["pair_vds_v"]) for name in ("XMINP", "XMINN")]
+    replica_current = tail_current / 2 / pair_ng
+    replica_pair = characterize(nmos, Device("XMREPPAIR", MODELS["nmos"], on_grid(pair_w / pair_ng, grid), pair_l, 1, 1,
+                                             replica_current), temp, vds=ct["replica_vds_v"])
+
+    # common-mode replica: a preamp load finger at the load's own density
+    load_finger = load.w_um / load.ng
+    common_current = finger_current * ct["common_feed_fingers"]
+    common_load = characterize(pmos, Device("XMCMLOAD", MODELS["pmos"],
+                                            on_grid(load_finger * common_current / ct["load_current_a"] * load.ng, grid),
+                                            load.l_um, 1, 1, common_current), temp)
+
+    # diode loads, their copies and the NMOS mirror, all alike
+    branch = tail_current / 2
+    mirror_w, mirror_l = on_grid(ct["mirror_w_um"], grid), on_grid(ct["mirror_l_um"], grid)
+    mirrors = [characterize(pmos, Device(name, MODELS["pmos"], mirror_w, mirror_l, 1, 1, branch), temp)
+               for name in ("XMLOADP", "XMLOADN", "XMCOPYP", "XMCOPYN")]
+    mirrors += [characterize(nmos, Device(name, MODELS["nmos"], mirror_w, mirror_l, 1, 1, branch), temp)
+                for name in ("XMMIRROR", "XMSINK")]
+
+    switches = [minimum(name, kind, process) for name, kind in
+                (("XMONP", "pmos"), ("XMONN", "nmos"), ("XMCMSW", "pmos"), ("XMFEEDSW", "pmos"), ("XMBIASOFF", "nmos"),
+                 ("XMOFFP", "pmos"), ("XMOFFN", "pmos"), ("XMOFFX", "pmos"), ("XMOFFZ", "pmos"))]
+    starving = [feed("XMSTARVE", ct["starve_current_a"]), feed("XMSTARVE2", ct["starve_current_a"]),
+                feed("XMHOLDSTARVE", ct["hold_current_a"])]
+    devices = [feed("XMCMFEED", common_current), common_load, feed("XMFEED", replica_current), replica_pair,
+               tail_fingers("XMREPTAIL", 1), tail] + pair + mirrors + starving + switches
+    return devices + given("ctamp.given", ct["given"], process)
+
+
 def size_all(nmos, pmos, delay, targets):
     process, bias, preamp, dac = (targets[key] for key in ("process", "bias", "preamp", "trimdac"))
     temp = process["size_temp_c"]
@@ -225,6 +285,11 @@ def size_all(nmos, pmos, delay, targets):
                                        unit_current * bias["ndiode_units"]), temp)
     copy = characterize(pmos, Device("XMCOPY", MODELS["pmos"], reference.w_um, mirror_l, reference.ng, 1, iref), temp,
                         vds=process["vdd"] - ndiode.vgs_v)
+
+    # power-down switches and the inverter that drives the NMOS one
+    off_w, off_l = on_grid(bias["powerdown_w_um"], grid), on_grid(bias["powerdown_l_um"], grid)
+    powerdown = [Device("XMOFFP", MODELS["pmos"], off_w, off_l, 1, 1), Device("XMOFFN", MODELS["nmos"], off_w, off_l, 1, 1),
+                 minimum("XMENINVP", "pmos", process), minimum("XMENINVN", "nmos", process)]
 
     # preamp pair, shortest L that meets the area
     current = preamp["pair_current_a"]
@@ -270,26 +335,44 @@ def size_all(nmos, pmos, delay, targets):
                                           clamp["replica_fingers"], 1, feed_current), temp)
     followers = [Device(name, MODELS["nmos"], follower_w, follower_l, 1, 1) for name in ("XMCLAMPP", "XMCLAMPN")]
 
-    # trim DAC cells, each unit with its own switch pair
-    if len({dac["unit_cell"], dac["half_cell"], "trimdac"}) != 3:
-        raise SizingError("[trimdac] unit_cell, half_cell and the DAC itself need three different names")
+    # trim DAC cells, each unit with its own switch pair, and a hysteresis unit with a dummy on each switch
+    if len({dac["unit_cell"], dac["half_cell"], dac["hysteresis_cell"], "trimdac"}) != 4:
+        raise SizingError("[trimdac] unit_cell, half_cell, hysteresis_cell and the DAC itself need four different names")
+    if any(units % 2 for units in dac["groups"]):
+        raise SizingError(f"[trimdac] groups {dac['groups']}: every group needs an even number of units")
     switches = [minimum("XMSWN", "nmos", process), minimum("XMSWP", "nmos", process)]
     unit_cell = [unit("XMUNIT", 1)] + switches
     half_cell = [unit("XMHALF", 1, width=on_grid(unit_w / 2, grid), current=unit_current / 2)] + \
         [replace(device) for device in switches]
+    dummy_w = on_grid(process["switch_w_um"] * dac["dummy_ratio"], grid)
+    hysteresis_cell = [unit("XMUNIT", 1)] + [replace(device) for device in switches] + \
+        [Device(name, MODELS["nmos"], dummy_w, process["min_l_um"], 1, 1) for name in ("XMDUMN", "XMDUMP")]
 
     # trim DAC top: bleed, bit drivers and the cell calls
     dac_devices = [unit(name, dac["bleed_units"]) for name in ("XMBLEEDP", "XMBLEEDN")]
     for k in [str(bit) for bit in range(len(dac["bits"]))] + ["H"]:
         dac_devices += [minimum(f"XMINVP{k}", "pmos", process), minimum(f"XMINVN{k}", "nmos", process),
                         minimum(f"XMBUFP{k}", "pmos", process), minimum(f"XMBUFN{k}", "nmos", process)]
+    dac_devices += [minimum("XMINVPCT", "pmos", process), minimum("XMINVNCT", "nmos", process)]
+    for group in range(len(dac["groups"])):
+        for half in "AB":
+            name = f"{group}{half}"
+            dac_devices += [minimum(f"XMNANDP{name}G", "pmos", process), minimum(f"XMNANDP{name}C", "pmos", process),
+                            minimum(f"XMNANDN{name}C", "nmos", process), minimum(f"XMNANDN{name}G", "nmos", process),
+                            minimum(f"XMINVP{name}", "pmos", process), minimum(f"XMINVN{name}", "nmos", process)]
     calls = {f"XU{bit}_{index}": dac["unit_cell"]
              for bit, count in zip(range(len(dac["bits"]) - 1, -1, -1), dac["bits"]) for index in range(count)}
     calls["XUH"] = dac["half_cell"]
+    calls |= {f"XH{group}{half}_{index}": dac["hysteresis_cell"]
+              for group, units in enumerate(dac["groups"]) for half in "AB" for index in range(units // 2)}
 
     # latch and SR latch, as given
     latch_devices = given("latch", targets["latch"], process)
     srlatch_devices = given("srlatch", targets["srlatch"], process)
+
+    # CT amp, and the output select's gates as given
+    ctamp_devices = size_ctamp(nmos, pmos, targets, reference, loads[0])
+    outsel_devices = given("outsel", targets["outsel"], process)
     by_name = {device.name: device for device in latch_devices}
     regeneration = targets["regeneration"]
     cross = []
@@ -302,14 +385,17 @@ def size_all(nmos, pmos, delay, targets):
         raise SizingError("[regeneration] cross_nmos must be an NMOS and cross_pmos a PMOS")
 
     blocks = {
-        "bias": [reference, copy, ndiode] + decoupling,
+        "bias": [reference, copy, ndiode] + powerdown + decoupling,
         "preamp": [tail] + pair + loads,
         "clamp": [feed, replica_n, replica_p] + followers,
         dac["unit_cell"]: unit_cell,
         dac["half_cell"]: half_cell,
+        dac["hysteresis_cell"]: hysteresis_cell,
         "trimdac": dac_devices,
         "latch": latch_devices,
         "srlatch": srlatch_devices,
+        "ctamp": ctamp_devices,
+        "outsel": outsel_devices,
     }
 
     figures = predict(nmos, pmos, delay, targets, pair[0], loads[0], unit_current, cross)
@@ -323,8 +409,9 @@ def predict(nmos, pmos, delay, targets, pair, load, unit_current, cross):
     bits = sum(dac["bits"])
     growth = math.log(process["vdd"] / 2 / regeneration["input_v"])
 
-    # The load is sized for a quarter of the branch, but carries what the bleed and half the DAC leave.
-    sink = unit_current * (dac["bleed_units"] + (bits + 0.5) / 2)
+    # The load is sized for a quarter of the branch, but carries what the bleed, half the DAC and half
+    # the hysteresis groups leave.
+    sink = unit_current * (dac["bleed_units"] + (sum(dac["groups"]) + bits + 0.5) / 2)
     if sink >= pair.id_a:
         raise SizingError(f"bleed and DAC sink {sink * 1e6:.2f} uA of a {pair.id_a * 1e6:.2f} uA branch")
     load = replace(load, id_a=pair.id_a - sink)

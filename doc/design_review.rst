@@ -157,3 +157,105 @@ the test or run that covers the case today, or the part that will.
        the trim DAC's own configuration, where its row runs eight times instead of 160.
      - doc/notes/ci-time.md, from the last whole run.
 
+
+Continuous mode, hysteresis and power-down
+------------------------------------------
+
+The plan's third round covered the continuous-time mode, the hysteresis and the power-down before
+they were designed. A review of the landed design then found six faults by reading the netlists
+and running schematic and extracted cases. Both are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - The CT amp's NMOS pair with a current-source tail on the preamp outputs: the output
+       common mode is 0.31 V at ff 85 C and 0.48 V at ss -40 C, so the tail is left 0.01 to
+       0.07 V and runs in triode, at a fifth to three quarters of its current.
+     - high
+     - A wide weak-inversion pair on its own tail, whose bias is a replica of one pair finger
+       on one tail finger with its gate on a copy of the preamp's output common mode, so the
+       tail current holds where the tail runs short of Vds (doc/notes/ctamp-tail-bias.md).
+       The tail keeps 0.12 V or more at every sign-off corner; at skewed_hot it is 11 mV
+       under PSP's Vdsat, which is about 4 UT in weak inversion, and its current still holds.
+     - benches/ctamp_headroom.py at the five corners and at ff 85 C, ss -40 C 1.08 V and
+       sf 85 C 1.08 V (doc/notes/ctamp-design.md); ct_delay, ct_residual and ct_function at
+       every corner.
+   * - EN pulsed low during a search, restarted on EN rising while nbias still settles: a
+       part with +10 mV of offset keeps code 48 and ends 11 mV off with DONE high.
+     - high
+     - EN low clears DONE and abandons the search; the logic waits 128 cycles after EN rises
+       before it raises DONE with the kept code or restarts the search.
+     - The logic bench (EN in mid-search, after DONE and with CLK stopped, over the clock
+       phase); wakeup_residual, wakeup_done_cycles and wakeup_decisions at slow_cold,
+       slow_hot and fast_cold (benches/wakeup.py).
+   * - A slow ramp through a threshold with HYST 1: the group switches inject charge the wrong
+       way when ct flips, which can give a double edge on OUT.
+     - medium
+     - A half-size dummy in antiphase on every hysteresis switch. Without them the outputs
+       first moved 7.6 mV the wrong way (1.9 mV at the input) when ct stepped at the trip
+       point; with them they do not (doc/notes/trimdac-hysteresis.md).
+     - single_edge at slow_cold, slow_hot and fast_cold for HYST 1 to 3
+       (benches/single_edge.py).
+   * - MODE set to continuous after a clocked search, with HYST 1 and no CAL: the groups switch
+       on about the clocked trip point, which differs from the continuous one by the paths'
+       offsets, so the band can miss zero.
+     - medium
+     - The logic records the mode of its search. A MODE change clears DONE and the group
+       enables, and the microcontroller must start a new search with CAL.
+     - The logic bench (MODE changed after DONE and in mid-search); the planted logic fault
+       tests/faults/cal_groups_before_done.patch.
+   * - The continuous search with a 60 ns wait and a two-flop synchronizer takes 70 to 88
+       cycles, over the limit of 64.
+     - medium
+     - Three votes in the continuous mode, taken by the synchronizer's second flop, nine
+       cycles a bit in both modes: 57 cycles.
+     - ct_calibration_cycles at every corner; the logic bench's cycle counts of both modes.
+   * - Vote phase at the trip point: the NAND SR latch loaded sn and rn unequally in its two
+       states, so the clocked trip point moved by about 0.25 mV with the previous decision and
+       the decisions alternated there. At fast_cold, Vcm 0.25 V, seed 3 (extracted) a
+       calibration kept code 32 plus half (-0.76 mV) where code 31 plus half gives +0.37 mV.
+     - medium
+     - Two inverters on each SR latch input, so sn and rn see only a gate whatever the state
+       (doc/notes/sr-latch-input-buffers.md). The trip point with the SR latch starting high
+       and low now agrees (0.328 mV apart before, 0.000 after, fast_cold seed 3, schematic).
+     - trip_alternation at every corner (benches/alternation.py): no change of decision in
+       12 cycles at 0.05, 0.15 and 0.3 mV above the trip point, where the old SR latch gave
+       010101010101.
+   * - Calibration far from mid code: the mismatch samples need -3.1 to +0.9 mV of trim, so
+       every calibration ended within two codes of 32 and model_agreement compared a trip point
+       at code 32 with nearly itself.
+     - medium
+     - Own rows with +-15 mV held at the inputs through the calibration, so the search ends
+       near codes 20 and 44 and the model must predict the trip point from its bit weights.
+       ``make ramp-residual`` records one part per corner from a slow ramp with the clock
+       running (doc/ramp-residual.md).
+     - residual_offset_forced and model_agreement_forced at every corner (benches/calibration.py).
+   * - Gain at the codes in use: the gain row is taken at mid code with zero input, and at the
+       trip points of codes 16 and 48 (skewed_hot, Vcm 0.15 V, schematic) it was 10.78 dB.
+     - medium
+     - An own row at the trip points of the codes nearest +-25 mV.
+     - gain_trip at every corner and both Vcm ends (benches/gain_trip.py).
+   * - The slowest decision is at skewed_hot (1.10 ns hot, schematic), not at slow_hot, which
+       the datasheet named.
+     - low
+     - An own delay row at skewed_hot, and the datasheet names it.
+     - decision_delay_skewed at skewed_hot, both Vcm ends.
+   * - No wiring between blocks was estimated: circuits/sikomp.spice had none, and the
+       crossings ran on bare schematics. At fast_hot, 1.08 V, Vcm 0.35 V the recovery error
+       is 24% bare and 52% with 75 fF on each output.
+     - medium
+     - Estimated route loads in the top from the planned floorplan (10 fF on each preamp
+       output, 15 and 20 fF on the bias lines, a few fF elsewhere) until the top is drawn.
+       ``make crossings`` now runs on the extracted blocks with those loads.
+     - Every whole-circuit row; doc/crossings.md.
+   * - Comments against figures: preamp.spice gave the loads a quarter of the branch current
+       (3.8 of 20 uA), clamp.spice put the follower near weak inversion at 24 uA (moderate),
+       and the supply figure did not say that the clock tree's buffers are left out.
+     - low
+     - Comments corrected; benches/supply.py and the datasheet say what the figure leaves out.
+     - Read against the figures of the gain bench and the sizing script.

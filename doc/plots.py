@@ -162,10 +162,37 @@ def layout_plot():
     save(figure, "plot-layout-core.png")
 
 
+def ct_delay_plot(path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    table = rows(path)
+    corners = list(dict.fromkeys(row["corner"] for row in table))
+    for corner in corners:
+        points = sorted((float(r["overdrive_mv"]), float(r["delay_ns"])) for r in table
+                        if r["corner"] == corner and r["delay_ns"])
+        axes.plot(*zip(*points), marker="o", markersize=3, color=COLOURS.get(corner), label=corner)
+    axes.set_xscale("log")
+    axes.set_xticks(sorted({float(r["overdrive_mv"]) for r in table}))
+    axes.xaxis.set_major_formatter(ScalarFormatter())
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("Overdrive after 100 mV of the other sign (mV)")
+    axes.set_ylabel("Delay, input step to OUT (ns)")
+    axes.set_title("Continuous mode: delay against overdrive, Vcm 0.25 V, trim code 32", fontsize=10)
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, f"make ct-delay (benches/ct_delay.py) at {len(corners)} sign-off corners; {CORE_NETLIST}")
+    save(figure, "plot-ct-delay-overdrive.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--data", default="build/characterise/data")
+    parser.add_argument("--only", choices=["ct-delay"], help="draw one plot from its own run's data")
     args = parser.parse_args()
+    if args.only == "ct-delay":
+        ct_delay_plot(ROOT / "build/ct_delay/ct_delay.csv")
+        return 0
     data = ROOT / args.data
     summary = data / "results.json"
     if not summary.exists():

@@ -9,12 +9,15 @@ import gdstk
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "layout"), str(ROOT)]
 from circuits import trimdac as schematic  # noqa: E402
-from mos import (CONT_IN_ACTIV, CONT_SIZE, CONT_TO_GATE, CONTACTED, METAL1, METAL1_AREA, METAL1_SPACE,  # noqa: E402
-                 METAL2, NWELL, NWELL_OVER_ACTIV, NWELL_OVER_TIE, VIA1, VIA1_ENDCAP, VIA1_SIZE, center, label,
-                 mos, rect, snap, snap_up, tie)
+from mos import (ACTIV, CONT_IN_ACTIV, CONT_SIZE, CONT_TO_GATE, CONTACTED, GATPOLY, METAL1, METAL1_AREA,  # noqa: E402
+                 METAL1_SPACE, METAL2, NWELL, NWELL_OVER_ACTIV, NWELL_OVER_TIE, POLY_TO_ACTIV, PSD, PSD_OVER_GATE, VIA1,
+                 VIA1_ENDCAP, VIA1_SIZE, center, contact_line, contacted_poly, label, mos, rect, snap, snap_up, tie)
 
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_TEXT = (50, 25)
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 
@@ -22,28 +25,39 @@ def microns(text):
     return float(text.rstrip("u"))
 
 
-switch = dict(item.split("=") for item in schematic.SWITCH.split())
+def sizes(text):
+    return dict(item.split("=") for item in text.split())
+
+
 UNIT_W, UNIT_L, HALF_W = microns(schematic.UNIT_W), microns(schematic.UNIT_L), microns(schematic.HALF_W)
-SWITCH_W, SWITCH_L = microns(switch["w"]), microns(switch["l"])
-BITS = schematic.BITS
+SWITCH_W, SWITCH_L = (microns(sizes(schematic.SWITCH)[key]) for key in "wl")
+DUMMY_W, DUMMY_L = (microns(sizes(schematic.DUMMY)[key]) for key in "wl")
+BITS, GROUPS, HALVES = schematic.BITS, schematic.GROUPS, schematic.HALVES
 
 ACTIV_SPACE = 0.21          # Act.b
 POLY_ENDCAP = 0.18          # Gat.c
-WIRE = 0.2                  # Metal2 and Metal3 tracks, just enclosing a via (M2.c)
+WIRE = 0.2                  # Metal2 to Metal4 tracks, just enclosing a via (Mn.c)
 TRACK_PITCH = 0.41          # Mn.a plus Mn.b
 PAD = VIA1_SIZE + 2 * VIA1_ENDCAP
+ENDCAP = VIA1_SIZE / 2 + VIA1_ENDCAP    # via centre to the end of a wire
+STACK = 0.39                # pad of a via stack on Metal2 or Metal3, above the 0.144 um2 of Mn.d
+METAL_AREA = 0.144          # Mn.d
 STUB = 0.21                 # Metal1 wire into a via, 0.01 over it on both sides (V1.c)
 WIDE_SPACE = 0.225          # Metal1 along a 0.3 um tie row (M1.e)
 TIE_GAP = 0.35              # substrate tie to N+ diffusion, clears pSD.d with its 0.03 enclosure
 RING_GAP = 0.4              # between ties, so that their pSD stays 0.31 apart (pSD.b)
 WELL_TO_NDIFF = 0.31        # NW.d
-PIN = 0.4                   # pin pads, above the minimum area of every metal
 
 COLUMNS = 8
-SPLIT = 2.2                 # extra gap in the middle, where an outn track meets an outp track
-OUT_CLEAR = 1.5             # from an out track to the nearest control track
+SPLIT = 2.2                 # extra gap in the middle, where an outn spine meets an outp spine
+OUT_CLEAR = 1.5             # from an out spine to the nearest control track
+# An out pad's sidewall capacitance to the sink's vss strip beside it falls steeply with the gap, so the
+# pads keep 0.28 um from it rather than the 0.18 um of M1.b.
+OUT_PAD_CLEAR = 0.28
 BUS_GAP = 0.5
 OUT_BUS_SPACE = 3.0         # outn bus to outp bus, far enough that they barely couple
+GROUP_PITCH = 1.44          # group driver columns, one Metal2 lane between two columns' vias
+LINE_GAP = 0.5              # vdd tie row to the first input line below the group drivers
 
 
 def activ_width(length):
@@ -60,8 +74,12 @@ STRIP_EDGE = CONT_IN_ACTIV + CONT_SIZE / 2                                # diff
 BRIDGE = (CONT_IN_ACTIV, CONT_IN_ACTIV + CONT_SIZE)
 SWITCH_NEAR = snap(BRIDGE[1] + METAL1_SPACE + SWITCH_STRIP)
 SWITCH_FAR = snap(SWITCH_NEAR + SWITCH_W)
+DUMMY_NEAR = snap(SWITCH_NEAR + (SWITCH_W - DUMMY_W) / 2)     # the dummy's narrow finger, centred on the switch
+JOIN = (snap(SWITCH_NEAR - SWITCH_STRIP), snap(SWITCH_NEAR - SWITCH_STRIP + CONT_SIZE))
 OUT_TAP = snap((SWITCH_NEAR - SWITCH_STRIP + SWITCH_FAR) / 2)
 GATE_TAP = snap(SWITCH_FAR + METAL1_SPACE + CONTACTED / 2)
+DUMMY_ROUTE = snap(GATE_TAP - TRACK_PITCH)
+DUMMY_SHIFT = 0.2           # the right dummy's Via2 set in from its gate, clear of the out spine
 TIE_NEAR = snap(max(SWITCH_FAR + 2 * METAL1_SPACE + CONTACTED, GATE_TAP + STUB / 2 + WIDE_SPACE))
 BAND = snap(TIE_NEAR + CONTACTED / 2)
 PAIR = snap(2 * (BAND + UNIT_W + METAL1_SPACE + CONTACTED / 2))
@@ -86,16 +104,20 @@ def spread_order(rows, columns):
 
 
 def placement():
-    """Role of each slot: ("unit", bit), ("half",), ("bleed", net) or None for a dummy.
+    """Role of each slot: ("unit", bit), ("half",), ("bleed", net), ("hysteresis", group, half) or None
+    for a dummy.
 
     Slots go in pairs that are point reflections of each other about the array's centre, so every
     group of an even count is common-centroid. The MSB takes the first run of the spread order, the
-    bleed units the next two, then the lower bits. The odd ones out (the LSB and the half unit, and
-    the bleed units when BLEED_UNITS is odd) share pairs.
+    bleed units the next two, then the lower bits and the halves of the hysteresis groups. The odd
+    ones out (the LSB and the half unit, and the bleed units when BLEED_UNITS is odd) share pairs.
     """
     counts = [(("unit", BITS[0]), 2 ** BITS[0]), (("bleed", "outp"), schematic.BLEED_UNITS),
               (("bleed", "outn"), schematic.BLEED_UNITS)]
-    counts += [(("unit", bit), 2 ** bit) for bit in BITS[1:]] + [(("half",), 1)]
+    counts += [(("unit", bit), 2 ** bit) for bit in BITS[1:]]
+    counts += [(("hysteresis", group, half), GROUPS[group] // len(HALVES))
+               for group in sorted(GROUPS, reverse=True) for half in HALVES]
+    counts += [(("half",), 1)]
     jobs = [(role, role) for role, count in counts for _ in range(count // 2)]
     odd = [role for role, count in counts if count % 2]
     jobs += list(zip(odd[0::2], odd[1::2]))
@@ -124,9 +146,13 @@ def band_edge(row):
     return snap((row + 1) // 2 * PAIR - BAND), 1
 
 
-def band_rect(layer, row, x0, x1, u0, u1):
+def band_y(row, depth):
     edge, sign = band_edge(row)
-    y0, y1 = sorted((edge + sign * u0, edge + sign * u1))
+    return snap(edge + sign * depth)
+
+
+def band_rect(layer, row, x0, x1, u0, u1):
+    y0, y1 = sorted((band_y(row, u0), band_y(row, u1)))
     return rect(cell, layer, x0, y0, x1, y1)
 
 
@@ -144,32 +170,100 @@ def sink(row, column, width):
     return mos(cell, NMOS, width, UNIT_L, 1, x=column_x(column), y=snap(y), gate="top" if sign < 0 else "bottom")
 
 
+def band_switch(row, x):
+    """A switch in a row's band, its gate head away from the sink."""
+    edge, sign = band_edge(row)
+    return mos(cell, NMOS, SWITCH_W, SWITCH_L, 1, x=x, y=snap(edge - SWITCH_FAR if sign < 0 else edge + SWITCH_NEAR),
+               gate="bottom" if sign < 0 else "top")
+
+
+def switch_with_dummy(row, outer, direction):
+    """A hysteresis switch and its dummy in one diffusion, in a row's band. From the contact column at
+    outer, going in direction (1 right, -1 left): the outer strip, the dummy's gate, the shared strip,
+    the switch's gate and the inner strip. Under the dummy's gate the diffusion narrows to the dummy's
+    width between full contact heads, as mos() draws a narrow finger."""
+    def span(s0, s1):
+        return (outer + s0, outer + s1) if direction > 0 else (outer + CONT_SIZE - s1, outer + CONT_SIZE - s0)
+
+    def box(layer, s0, s1, u0, u1):
+        return band_rect(layer, row, *span(s0, s1), u0, u1)
+
+    dummy_poly = snap(CONT_SIZE + CONT_IN_ACTIV + POLY_TO_ACTIV)
+    shared = snap(dummy_poly + DUMMY_L + CONT_IN_ACTIV + POLY_TO_ACTIV)
+    switch_poly = snap(shared + CONT_SIZE + CONT_TO_GATE)
+    inner = snap(switch_poly + SWITCH_L + CONT_TO_GATE)
+    finger = (DUMMY_NEAR, snap(DUMMY_NEAR + DUMMY_W))
+
+    # outer contact head, the dummy's finger, and full width from the shared contact on
+    box(ACTIV, -CONT_IN_ACTIV, CONT_SIZE + CONT_IN_ACTIV, SWITCH_NEAR, SWITCH_FAR)
+    box(ACTIV, 0, shared, *finger)
+    box(ACTIV, shared - CONT_IN_ACTIV, inner + CONT_SIZE + CONT_IN_ACTIV, SWITCH_NEAR, SWITCH_FAR)
+
+    strips = []
+    for s in (0, shared, inner):
+        x0, x1 = span(s, s + CONT_SIZE)
+        y0, y1 = sorted((band_y(row, SWITCH_NEAR), band_y(row, SWITCH_FAR)))
+        contact_line(cell, x0, y0 + CONT_IN_ACTIV, x1, y1 - CONT_IN_ACTIV)
+        strips.append(box(METAL1, s, s + CONT_SIZE, JOIN[0], SWITCH_FAR))
+
+    heads = []
+    widen = snap_up((CONTACTED - SWITCH_L) / 2)
+    for s, length, near in ((dummy_poly, DUMMY_L, finger[0]), (switch_poly, SWITCH_L, SWITCH_NEAR)):
+        box(GATPOLY, s, s + length, near - POLY_ENDCAP, GATE_TAP)
+        x0, x1 = span(s, s + length)
+        y0, y1 = sorted((band_y(row, GATE_TAP - CONTACTED / 2), band_y(row, GATE_TAP + CONTACTED / 2)))
+        heads.append(contacted_poly(cell, x0 - widen, y0, x1 + widen, y1))
+    return {"outer": strips[0], "shared": strips[1], "inner": strips[2], "dummy_gate": heads[:1], "gate": heads[1:]}
+
+
 def via(layer, x, y):
     rect(cell, layer, x - VIA1_SIZE / 2, y - VIA1_SIZE / 2, x + VIA1_SIZE / 2, y + VIA1_SIZE / 2)
 
 
 def track(layer, x0, y0, x1, y1):
     """Wire from via centre to via centre, with the via endcap at both ends."""
-    grow = VIA1_SIZE / 2 + VIA1_ENDCAP
     if x0 == x1:
-        return rect(cell, layer, x0 - WIRE / 2, min(y0, y1) - grow, x0 + WIRE / 2, max(y0, y1) + grow)
-    return rect(cell, layer, min(x0, x1) - grow, y0 - WIRE / 2, max(x0, x1) + grow, y0 + WIRE / 2)
+        return rect(cell, layer, x0 - WIRE / 2, min(y0, y1) - ENDCAP, x0 + WIRE / 2, max(y0, y1) + ENDCAP)
+    return rect(cell, layer, min(x0, x1) - ENDCAP, y0 - WIRE / 2, max(x0, x1) + ENDCAP, y0 + WIRE / 2)
+
+
+VIAS = {(METAL1, METAL2): VIA1, (METAL2, METAL3): VIA2, (METAL3, METAL4): VIA3}
+
+
+def stack(x, y, layers):
+    """Vias up through the given metals at one point, with a pad on each metal between them."""
+    for lower, upper in zip(layers, layers[1:]):
+        via(VIAS[(lower, upper)], x, y)
+    for metal in layers[1:-1]:
+        rect(cell, metal, x - STACK / 2, y - STACK / 2, x + STACK / 2, y + STACK / 2)
+
+
+def jog(y, x0, x1):
+    """A Metal2 wire from via centre to via centre, tall enough for the minimum area."""
+    length = abs(x1 - x0) + 2 * ENDCAP
+    height = max(WIRE, snap_up(METAL_AREA / length))
+    return rect(cell, METAL2, min(x0, x1) - ENDCAP, y - height / 2, max(x0, x1) + ENDCAP, y + height / 2)
 
 
 def tap(x, row, depth, net, track_x):
-    """Via1 from a Metal1 pad onto a Metal2 track, with a Metal2 jog when the track lies aside."""
-    edge, sign = band_edge(row)
-    y, track_x = snap(edge + sign * depth), snap(track_x)
+    """Via1 from a Metal1 pad onto a Metal2 track, or onto a Metal2 jog to a spine that lies aside."""
+    y, track_x = band_y(row, depth), snap(track_x)
     rect(cell, METAL1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
     via(VIA1, x, y)
     if track_x != x:
-        side = 1 if x > track_x else -1
-        rect(cell, METAL2, min(track_x, x + side * PAD / 2), y - WIRE / 2, max(track_x, x + side * PAD / 2),
-             y + WIRE / 2)
-    taps.setdefault((track_x, net), []).append(y)
+        jog(y, x, track_x)
+    taps.setdefault((track_x, net), set()).add(y)
+
+
+def role_order(role):
+    if role[0] == "unit":
+        return 0, -role[1], ""
+    return (1, 0, "") if role[0] == "half" else (2, -role[1], role[2])
 
 
 def control_name(role, kind):
+    if role[0] == "hysteresis":
+        return f"{schematic.STEERING[role[1:]]}_{kind}"
     return f"{schematic.CONTROLS['half' if role[0] == 'half' else role[1]]}_{kind}"
 
 
@@ -180,19 +274,20 @@ def column_nets(column):
     return ("outp", "outn"), ("b", "d")
 
 
-# x plan of a column. outp and outn run in the poly-free gaps between columns, away from the nbias
-# gates, and the columns alternate so that each gap carries one net for both its neighbours. The
-# switches sit at the column's ends and jog over to the gaps. The control tracks run down the middle.
+# x plan of a column. The outp and outn spines run over the poly-free gaps between columns, away from
+# the nbias gates, and the columns alternate so that each gap carries one net for both its neighbours.
+# The switches sit at the column's ends and jog over to the gaps. The control tracks run down the middle.
 gap_x = (snap(-ACTIV_SPACE / 2), snap(SINK_WIDTH + ACTIV_SPACE / 2))
-switch_x = (snap(CONT_IN_ACTIV + CONT_SIZE + METAL1_SPACE + PAD / 2 - STRIP_EDGE),
-            snap(PITCH_X + CONT_IN_ACTIV - METAL1_SPACE - PAD / 2 + STRIP_EDGE - SWITCH_WIDTH))
+switch_x = (snap(CONT_IN_ACTIV + CONT_SIZE + OUT_PAD_CLEAR + PAD / 2 - STRIP_EDGE),
+            snap(PITCH_X + CONT_IN_ACTIV - OUT_PAD_CLEAR - PAD / 2 + STRIP_EDGE - SWITCH_WIDTH))
 middle = snap(SINK_WIDTH / 2)
+
 control_x = {}
 for column in range(COLUMNS):
     roles = {role for (_, where), role in ROLES.items() if where == column and role and role[0] != "bleed"}
     _, kinds = column_nets(column)
     tracks = []
-    for role in sorted(roles, key=lambda role: -role[1] if role[0] == "unit" else 1):
+    for role in sorted(roles, key=role_order):
         if control_name(role, "d") not in tracks:
             tracks.append(control_name(role, "d"))
     for index, net in enumerate(tracks):
@@ -200,6 +295,38 @@ for column in range(COLUMNS):
         assert middle - offset - gap_x[0] >= OUT_CLEAR, f"column {column} is full"
         control_x[(column, net[:-1] + kinds[0])] = snap(column_x(column) + middle - offset)
         control_x[(column, net[:-1] + kinds[1])] = snap(column_x(column) + middle + offset)
+
+
+def gate_stub(row, column, gate, net, side):
+    """Metal1 from a switch's gate head along the gate line to its control track."""
+    x = control_x[(column, net)]
+    end = x + side * PAD / 2
+    # A pad just beside the head would leave a notch above and below a thin stub, so fill it.
+    gap = max(gate[0] - (x + PAD / 2), (x - PAD / 2) - gate[2])
+    height = PAD if gap < METAL1_SPACE else STUB
+    band_rect(METAL1, row, min(end, gate[0]), max(end, gate[2]), GATE_TAP - height / 2, GATE_TAP + height / 2)
+    tap(x, row, GATE_TAP, net, x)
+
+
+def dummy_gate(row, column, head, net, depth, shift):
+    """Via1 on a dummy's gate head, Via2 shift along from it, and Metal3 at a depth across to the
+    control track.
+
+    The dummy takes the control of the other switch, whose track lies beyond its own switch's track,
+    so its wire runs on Metal3 over the gate line that the switches' stubs use.
+    """
+    x = control_x[(column, net)]
+    head_x, head_y = center(head)
+    up_x, y = snap(head_x + shift), band_y(row, depth)
+    via(VIA1, head_x, head_y)
+    via(VIA2, up_x, head_y)
+    height = max(CONTACTED, snap_up(METAL_AREA / (abs(shift) + 2 * ENDCAP)))
+    rect(cell, METAL2, min(head_x, up_x) - ENDCAP, head_y - height / 2, max(head_x, up_x) + ENDCAP, head_y + height / 2)
+    track(METAL3, up_x, head_y, up_x, y)
+    track(METAL3, up_x, y, x, y)
+    via(VIA2, x, y)
+    taps.setdefault((x, net), set()).add(y)
+
 
 taps = {}
 edge_left = snap(column_x(-1) - TIE_GAP - CONTACTED)
@@ -241,25 +368,31 @@ for row in range(-1, ROWS + 1):
             continue
         to_depth(source, row, TIE_NEAR)
 
-        # switch pair, outer strips to the out tracks and inner strips to the sink's drain
-        pair = [mos(cell, NMOS, SWITCH_W, SWITCH_L, 1, x=origin + x,
-                    y=snap(edge - SWITCH_FAR if sign < 0 else edge + SWITCH_NEAR),
-                    gate="bottom" if sign < 0 else "top") for x in switch_x]
-        for strip in (pair[0]["drain"][0], pair[1]["source"][0]):
+        # Switch pair, outer strips to the out spines and inner strips to the sink's drain. A hysteresis
+        # unit has a dummy in each switch's diffusion, on the outer side, its strips joined.
+        if role[0] == "hysteresis":
+            pair = [switch_with_dummy(row, origin + switch_x[0] + CONT_IN_ACTIV, 1),
+                    switch_with_dummy(row, origin + switch_x[1] + SWITCH_WIDTH - CONT_IN_ACTIV - CONT_SIZE, -1)]
+            inner = [device["inner"] for device in pair]
+            outer = [device["outer"] for device in pair]
+            band_rect(METAL1, row, outer[0][0], pair[0]["shared"][2], *JOIN)
+            band_rect(METAL1, row, pair[1]["shared"][0], outer[1][2], *JOIN)
+            for device, kind, depth, shift in zip(pair, kinds[::-1], (DUMMY_ROUTE, GATE_TAP), (0, -DUMMY_SHIFT)):
+                dummy_gate(row, column, device["dummy_gate"][0], control_name(role, kind), depth, shift)
+        else:
+            pair = [band_switch(row, origin + x) for x in switch_x]
+            inner = [pair[0]["drain"][0], pair[1]["source"][0]]
+            outer = [pair[0]["source"][0], pair[1]["drain"][0]]
+        for strip in inner:
             band_rect(METAL1, row, strip[0], strip[2], BRIDGE[0], SWITCH_NEAR)
         to_depth(drain, row, BRIDGE[1])
-        band_rect(METAL1, row, pair[0]["drain"][0][0], drain[2], *BRIDGE)
-        for strip, net, x in zip((pair[0]["source"][0], pair[1]["drain"][0]), outs, gap_x):
+        band_rect(METAL1, row, inner[0][0], drain[2], *BRIDGE)
+        for strip, net, x in zip(outer, outs, gap_x):
             tap(center(strip)[0], row, OUT_TAP, net, origin + x)
 
         # gate stubs in to the control tracks
-        for switch_device, kind, side in zip(pair, kinds, (1, -1)):
-            net = control_name(role, kind)
-            x = control_x[(column, net)]
-            gate = switch_device["gate"][0]
-            end = x + side * PAD / 2
-            band_rect(METAL1, row, min(end, gate[0]), max(end, gate[2]), GATE_TAP - STUB / 2, GATE_TAP + STUB / 2)
-            tap(x, row, GATE_TAP, net, x)
+        for device, kind, side in zip(pair, kinds, (1, -1)):
+            gate_stub(row, column, device["gate"][0], control_name(role, kind), side)
 
     # tie row on the band side of even rows, the top dummy row included
     if row % 2 == 0:
@@ -285,25 +418,26 @@ for line in strap_lines:
     via(VIA1, trunk_x, center(line)[1])
 track(METAL2, trunk_x, center(strap_lines[0])[1], trunk_x, center(strap_lines[-1])[1])
 
-# Every out track runs from the lowest tap of either net up to the higher bus, so that outp and
-# outn have the same length of track.
-out_bus_y = {"outn": snap(top + BUS_GAP), "outp": snap(top + BUS_GAP + OUT_BUS_SPACE)}
-out_tracks = {net: sorted(x for x, name in taps if name == net) for net in out_bus_y}
-out_low = min(min(taps[(x, net)]) for net, xs in out_tracks.items() for x in xs)
-pin_x = snap(max(out_tracks["outp"] + out_tracks["outn"]) + 1.0)
+# Out spines in Metal3 over the gaps, every one from the lowest tap of either net to the highest. Each
+# net's bus crosses the middle of the array on Metal4 from its first spine to its last, so that outp
+# and outn carry the same wiring and no spine or bus runs on past its last tap. The pins are labels on
+# the buses' right ends.
+out_spines = {net: sorted(x for x, name in taps if name == net) for net in ("outn", "outp")}
+out_ys = [y for net, xs in out_spines.items() for x in xs for y in taps[(x, net)]]
+out_low, out_high = min(out_ys), max(out_ys)
+out_bus_y = {"outn": snap((out_low + out_high - OUT_BUS_SPACE) / 2), "outp": snap((out_low + out_high + OUT_BUS_SPACE) / 2)}
 for net, y in out_bus_y.items():
-    for x in out_tracks[net]:
-        track(METAL2, x, out_low, x, out_bus_y["outp"])
-        via(VIA2, x, y)
-    track(METAL3, out_tracks[net][0], y, pin_x, y)
-    via(VIA2, pin_x, y)
-    via(VIA1, pin_x, y)
-    for layer in (METAL2, METAL1):
-        rect(cell, layer, pin_x - PIN / 2, y - PIN / 2, pin_x + PIN / 2, y + PIN / 2)
-    label(cell, net, pin_x, y)
+    for x in out_spines[net]:
+        for tap_y in sorted(taps[(x, net)]):
+            via(VIA2, x, tap_y)
+        track(METAL3, x, out_low, x, out_high)
+        via(VIA3, x, y)
+    track(METAL4, out_spines[net][0], y, out_spines[net][-1], y)
+    cell.add(gdstk.Label(net, (out_spines[net][-1], y), layer=METAL4_TEXT[0], texttype=METAL4_TEXT[1]))
 
 # control buses below the array, one per driver output
 controls = [f"{name}_{kind}" for name in [f"trim{bit}" for bit in BITS] + ["half"] for kind in ("d", "b")]
+controls += [f"{schematic.STEERING[(group, half)]}_{kind}" for group in GROUPS for half in HALVES for kind in ("d", "b")]
 bus_y = {net: snap(bottom - BUS_GAP - index * TRACK_PITCH) for index, net in enumerate(controls)}
 drops = {net: [] for net in controls}
 for (column, net), x in control_x.items():
@@ -311,18 +445,20 @@ for (column, net), x in control_x.items():
     track(METAL2, x, bus_y[net], x, max(taps[(x, net)]))
     drops[net].append(x)
 
-# Drivers, two inverters a bit, each under a gap between columns where no control track comes
+# Bit drivers, two inverters a bit, each under a gap between columns where no control track comes
 # down. The first inverter drives the _b net, the second the _d net.
-assert len(controls) // 2 < COLUMNS
+bit_drivers = len(BITS) + 1
+assert bit_drivers < COLUMNS
 pmos_y = snap(CONTACTED + METAL1_SPACE + SWITCH_STRIP)
 nmos_y = snap(pmos_y + SWITCH_W + 2 * METAL1_SPACE + CONTACTED)
 assert nmos_y >= pmos_y + SWITCH_W + NWELL_OVER_ACTIV + WELL_TO_NDIFF
 ptap_y = snap(nmos_y + SWITCH_W + SWITCH_STRIP + METAL1_SPACE)
 y0 = snap(min(bus_y.values()) - WIRE / 2 - BUS_GAP - ptap_y - CONTACTED)
 pmos_y, nmos_y, ptap_y = snap(y0 + pmos_y), snap(y0 + nmos_y), snap(y0 + ptap_y)
+head_y = snap(pmos_y + SWITCH_W + METAL1_SPACE + CONTACTED / 2)
 drain_x = snap(SWITCH_WIDTH - STRIP_EDGE)
-driver_x = [snap(column_x(index + 1) - ACTIV_SPACE / 2 - drain_x - (SWITCH_WIDTH + ACTIV_SPACE) / 2)
-            for index in range(len(controls) // 2)]
+driver_x = [snap(column_x(index) - ACTIV_SPACE / 2 - drain_x - (SWITCH_WIDTH + ACTIV_SPACE) / 2)
+            for index in range(bit_drivers)]
 pins = {}
 for x0, name in zip(driver_x, controls[0::2]):
     name = name[:-2]
@@ -352,15 +488,139 @@ for x0, name in zip(driver_x, controls[0::2]):
     via(VIA1, x, y)
     rect(cell, METAL2, stages[0][1] - WIRE / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
+
+# Group drivers beside the bit drivers. Each column is a PMOS below an NMOS with one gate head
+# between them. An input comes from a Metal3 line below the block, up a Metal2 lane right of its
+# column. An output goes up to its bus in Metal4, because the column tracks come down in Metal2.
+def driver_column(x):
+    pfet = mos(cell, PMOS, SWITCH_W, SWITCH_L, 1, x=x, y=pmos_y, gate="top")
+    nfet = mos(cell, NMOS, SWITCH_W, SWITCH_L, 1, x=x, y=nmos_y, gate="bottom")
+    return pfet, nfet
+
+
+def to_vdd(strip):
+    rect(cell, METAL1, strip[0], y0 + CONTACTED, strip[2], strip[1])
+
+
+def to_vss(strip):
+    rect(cell, METAL1, strip[0], strip[3], strip[2], ptap_y)
+
+
+def strip_via(strip):
+    x, y = center(strip)
+    rect(cell, METAL1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    via(VIA1, x, y)
+    return x, y
+
+
+def lane(x):
+    return snap(x + SWITCH_WIDTH + (GROUP_PITCH - SWITCH_WIDTH) / 2)
+
+
+def gate_to_lane(gate, lane_x):
+    """The gate head's Metal1 carried right along the head line to a Via1 over the lane."""
+    rect(cell, METAL1, gate[0], gate[1], lane_x + PAD / 2, gate[3])
+    via(VIA1, lane_x, head_y)
+
+
+def input_line(gate, lane_x, net):
+    gate_to_lane(gate, lane_x)
+    track(METAL2, lane_x, head_y, lane_x, line_y[net])
+    via(VIA2, lane_x, line_y[net])
+    line_x[net].append(lane_x)
+
+
+def riser(x, y, net):
+    """Metal2 from an output's via up to the tie row, then Metal4 up to the output's bus."""
+    top_y = snap(ptap_y + CONTACTED / 2)
+    track(METAL2, x, y, x, top_y)
+    stack(x, top_y, (METAL2, METAL3, METAL4))
+    track(METAL4, x, top_y, x, bus_y[net])
+    via(VIA3, x, bus_y[net])
+    drops[net].append(x)
+
+
+def inverter(x, net=None):
+    """Inverter column whose output rises to net's bus; returns its devices and output x."""
+    pfet, nfet = driver_column(x)
+    to_vdd(pfet["source"][0])
+    to_vss(nfet["source"][0])
+    out, low = strip_via(pfet["drain"][0])
+    _, high = strip_via(nfet["drain"][0])
+    track(METAL2, out, low, out, high)
+    if net:
+        riser(out, low, net)
+    return pfet, nfet, out
+
+
+def nand(x, nets, output):
+    """NAND of two columns, the first column's NMOS at the output; its output also drives the gate of
+    the inverter column to its left, through that column's lane."""
+    (first_p, first_n), (second_p, second_n) = driver_column(x), driver_column(snap(x + GROUP_PITCH))
+    to_vdd(first_p["source"][0])
+    to_vdd(second_p["drain"][0])
+    to_vss(second_n["drain"][0])
+    strip = first_p["drain"][0]
+    rect(cell, METAL1, strip[0], strip[1], second_p["source"][0][2], strip[1] + CONT_SIZE)
+    strip = first_n["drain"][0]
+    rect(cell, METAL1, strip[0], strip[3] - CONT_SIZE, second_n["source"][0][2], strip[3])
+    out, low = strip_via(first_p["drain"][0])
+    _, high = strip_via(first_n["source"][0])
+    inverter_lane = lane(snap(x - GROUP_PITCH))
+    rect(cell, METAL2, inverter_lane - WIRE / 2, high - PAD / 2, out + PAD / 2, high + PAD / 2)
+    track(METAL2, out, low, out, high)
+    track(METAL2, inverter_lane, high, inverter_lane, head_y)
+    for left, column, net in zip((x, snap(x + GROUP_PITCH)), (first_p, second_p), nets):
+        input_line(column["gate"][0], lane(left), net)
+    riser(out, low, output)
+    return second_p["gate"][0]
+
+
+group_start = snap(driver_x[-1] + 2 * SWITCH_WIDTH + ACTIV_SPACE + GROUP_PITCH - SWITCH_WIDTH)
+inputs = ["ct_b", "ct"] + [f"group{group}" for group in GROUPS]
+line_y = {net: snap(y0 - LINE_GAP - index * TRACK_PITCH) for index, net in enumerate(inputs)}
+line_x = {net: [] for net in inputs}
+
+# ct inverter, its input from the ct line and its output down to the ct_b line
+pfet, nfet, out = inverter(group_start)
+input_line(pfet["gate"][0], lane(group_start), "ct")
+track(METAL2, out, center(nfet["drain"][0])[1], out, line_y["ct_b"])
+via(VIA2, out, line_y["ct_b"])
+line_x["ct_b"].append(out)
+pins["ct"] = pfet["gate"][0]
+
+# per group and half: inverter, then the NAND whose output feeds it
+x = snap(group_start + GROUP_PITCH)
+for group in GROUPS:
+    for half in HALVES:
+        steer = schematic.STEERING[(group, half)]
+        nand_out, inverted = (f"{steer}_d", f"{steer}_b") if half == "a" else (f"{steer}_b", f"{steer}_d")
+        pfet, _, _ = inverter(x, inverted)
+        gate_to_lane(pfet["gate"][0], lane(x))
+        enable = nand(snap(x + GROUP_PITCH), (schematic.DRIVER_CT[half], f"group{group}"), nand_out)
+        if half == "a":
+            pins[f"group{group}"] = enable
+        x = snap(x + 3 * GROUP_PITCH)
+group_end = snap(x - GROUP_PITCH + SWITCH_WIDTH)
+
+# one pSD over the group drivers' PMOS row, whose columns stand too far apart for their own to merge,
+# joined to the bit drivers' pSD
+rect(cell, PSD, driver_x[-1], pmos_y - PSD_OVER_GATE, group_end + PSD_OVER_GATE, pmos_y + SWITCH_W + PSD_OVER_GATE)
+
+for net, y in line_y.items():
+    track(METAL3, min(line_x[net]), y, max(line_x[net]), y)
 for net, xs in drops.items():
     track(METAL3, min(xs), bus_y[net], max(xs), bus_y[net])
 
 # vdd tie row in the drivers' n-well, vss tie row across the block
-well_x = (snap(driver_x[0] - 1.0), snap(driver_x[-1] + 2 * SWITCH_WIDTH + ACTIV_SPACE + 1.0))
+block_right = max(edge_right, snap(group_end + TIE_GAP))
+well_x = (snap(driver_x[0] - 1.0), snap(group_end + 1.0))
 rect(cell, NWELL, well_x[0], y0 - NWELL_OVER_TIE, well_x[1], pmos_y + SWITCH_W + NWELL_OVER_ACTIV)
 vdd = tie(cell, "n", well_x[0] + NWELL_OVER_TIE, y0, well_x[1] - well_x[0] - 2 * NWELL_OVER_TIE)["metal"]
 tie(cell, "p", edge_left + CONTACTED + RING_GAP, ptap_y, edge_right - edge_left - CONTACTED - 2 * RING_GAP)
-rect(cell, METAL1, edge_left, ptap_y, edge_right + CONTACTED, ptap_y + CONTACTED)
+if block_right > edge_right + CONTACTED + 2 * RING_GAP:
+    tie(cell, "p", edge_right + CONTACTED + RING_GAP, ptap_y, block_right - edge_right - CONTACTED - RING_GAP)
+rect(cell, METAL1, edge_left, ptap_y, block_right + CONTACTED, ptap_y + CONTACTED)
 
 # substrate ties down both sides, joined to every tie row and ring strap
 for x in (edge_left, edge_right):

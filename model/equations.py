@@ -56,6 +56,22 @@ def dc_shift(p, code, half):
     return -(steered_current(p, code, half) - steered_current(p, RESET_CODE, 1)) / p.gm_in_s
 
 
+def unit_current(p):
+    """The mean unit current of the DAC, from the bits' currents (63 units in all)."""
+    return sum(p.bit_currents_a) / (2 ** BITS - 1)
+
+
+def hysteresis_width(p, units):
+    """Width of the continuous mode's hysteresis with a group of `units` steered units enabled.
+
+    A group sinks half its units from each output when off and all from one output when on, so the two
+    thresholds lie units / 2 steps either side of the trip point. No latch kicks the outputs in the
+    continuous mode, so the DC weights hold."""
+    if units <= 0 or units % 2:
+        raise ValueError(f"a hysteresis group has an even, positive number of units, not {units}")
+    return units * unit_current(p) / p.gm_in_s
+
+
 def trip_point(p, code, half):
     return p.offset_v + p.clocked_share * dc_shift(p, code, half)
 
@@ -76,13 +92,13 @@ def error_probability(v, residual_v, sigma_n_v):
     return norm.cdf(-np.sign(v) * (v - residual_v) / sigma_n_v)
 
 
-def search(p, rng=None, votes=VOTES):
-    """The calibration logic's search with its inputs shorted: MSB first, each trial bit kept on a
-    majority of low decisions, then the half unit switched on. With no rng the decisions are noise-free.
-    Returns the final code and half state."""
+def search(p, rng=None, votes=VOTES, input_v=0.0):
+    """The calibration logic's search with its inputs shorted (or held input_v apart): MSB first, each
+    trial bit kept on a majority of low decisions, then the half unit switched on. With no rng the
+    decisions are noise-free. Returns the final code and half state."""
     code, trial = RESET_CODE, RESET_CODE
     while trial:
-        p_high = float(probability_high(p, 0.0, code, 0))
+        p_high = float(probability_high(p, input_v, code, 0))
         if rng is None:
             ones = votes if p_high > 0.5 else 0
         else:

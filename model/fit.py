@@ -55,12 +55,9 @@ def switched(bit):
     return code, 0, (1 if code < RESET_CODE else -1)
 
 
-def control(vdd, max_step="100p"):
-    """ngspice control lines for the block runs, ending with the trim sources at the reset code and the
-    half unit on.
-
-    The deck needs bench.fixture(bench.swept_inputs(), trim_code=..., first_edge_ns=trip.FIRST_EDGE_NS)
-    and TEST_SOURCE."""
+def dc_control(vdd):
+    """ngspice control lines for the DC block runs alone (gm_in and the bit currents), ending with the trim
+    sources at the reset code. The deck needs bench.fixture(..., trim_code=...) and TEST_SOURCE."""
     lines = bench.code_alters(RESET_CODE, vdd, 0)
 
     # preamp trip and gm_in
@@ -86,6 +83,16 @@ def control(vdd, max_step="100p"):
                   f"meas dc model_null_{bit} when model_vout=0"]
         lines += _echo(f"null_{bit}", "a")
     lines += bench.code_alters(RESET_CODE, vdd, 0)
+    return "\n".join(lines) + "\n"
+
+
+def control(vdd, max_step="100p"):
+    """ngspice control lines for the block runs, ending with the trim sources at the reset code and the
+    half unit on.
+
+    The deck needs bench.fixture(bench.swept_inputs(), trim_code=..., first_edge_ns=trip.FIRST_EDGE_NS)
+    and TEST_SOURCE."""
+    lines = dc_control(vdd).splitlines()
 
     # noise at the preamp's trip point, latch precharged
     lines += ["ac lin 1 1k 1k", "let model_gain_1k = mag(v(xdut.outp) - v(xdut.outn))"]
@@ -131,6 +138,37 @@ def readings(log):
         raise ValueError(f"the trip point at code {SHARE_CODE} lies at an end of its window")
     found["share"] = share
     return found
+
+
+DC_WANTED = ["trip_plus", "trip_minus", "trip_preamp", "swing"] + [f"null_{b}" for b in range(BITS + 1)]
+
+
+def dc_readings(log):
+    """The DC block runs' values by name, each printed exactly once and a number."""
+    found = {}
+    for name, _, text in _VALUE.findall(log):
+        if name in found:
+            raise ValueError(f"model_{name} printed twice")
+        found[name] = float(text)
+    missing = [name for name in DC_WANTED if name not in found]
+    if missing:
+        raise ValueError(f"block runs printed no {', '.join(missing)}")
+    return found
+
+
+def dc_weights(values):
+    """gm_in and the bit and half currents from the DC block runs, as Parameters with no offset."""
+    shift = values["trip_plus"] - values["trip_minus"]
+    if not shift < 0:
+        raise ValueError(f"a test current steered like a higher code must lower the trip point, not move it {shift:+.3g} V")
+    currents = []
+    for bit in range(BITS + 1):
+        _, _, sign = switched(bit)
+        currents.append(-values[f"null_{bit}"] if sign < 0 else values[f"null_{bit}"])
+    if min(currents) <= 0:
+        raise ValueError(f"a bit steers no current or the wrong way: {currents}")
+    return Parameters(offset_v=0.0, gm_in_s=GM_TEST_A / -shift, bit_currents_a=tuple(currents[:BITS]),
+                      half_current_a=currents[BITS])
 
 
 def parameters(values, frequency_hz, density):

@@ -12,8 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "sikomp_cal"
-PORTS = ["vdd", "vss", "clk", "rst_n", "cal", "dec", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
-         "half", "done"]
+PORTS = ["vdd", "vss", "clk", "rst_n", "cal", "dec", "mode", "en", "hyst1", "hyst0", "trim5", "trim4", "trim3",
+         "trim2", "trim1", "trim0", "half", "done", "group2", "group1", "group0"]
 DONT_USE = ["sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2"]
 
 
@@ -121,7 +121,7 @@ def main(argv=None):
             print(f"missing {needed}", file=sys.stderr)
             return 1
 
-    out = Path(args.out)
+    out = Path(args.out).resolve()
     out.parent.mkdir(parents=True, exist_ok=True)
     json_out = out.with_suffix(".json")
     verilog_out = out.with_suffix(".v")

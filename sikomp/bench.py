@@ -11,7 +11,7 @@ import numpy as np
 from sikomp import sequence, spice
 
 ROOT = spice.ROOT
-LEAF_BLOCKS = ["bias", "preamp", "clamp", "trimdac", "latch", "srlatch"]
+LEAF_BLOCKS = ["bias", "preamp", "clamp", "trimdac", "latch", "srlatch", "ctamp", "outsel"]
 CLOCK_NS = 20.0
 EDGE_PS = 50
 FIXTURE = ROOT / "benches/fixture.spice"
@@ -65,13 +65,22 @@ def schematics_missing_from(netlist_text):
             if not re.search(rf"^\s*\.subckt\s+{block}\s", netlist_text, re.I | re.M)]
 
 
-def standalone(corner="typical", temp=None, vdd=None, seed=0, folder=None, **params):
-    """Our own run of the schematic at a corner, for `make sim` and the design decks."""
+DRAWN_BLOCKS = ["preamp", "latch", "trimdac"]
+
+
+def standalone(corner="typical", temp=None, vdd=None, seed=0, folder=None, extracted=False, **params):
+    """Our own run of the schematic at a corner, for `make sim` and the design decks. extracted=True takes
+    the drawn blocks from build/extracted/ (`signoff extract signoff/sikomp.toml preamp latch trimdac`)."""
     c = spice.corner(corner, temp, vdd)
     folder = Path(folder or ROOT / "build/run/sim" / c.name)
     header = spice.header(c, seed or None)
     header += "".join(f".param {name}={value}\n" for name, value in params.items())
-    netlists = [str(ROOT / "circuits" / f"{block}.spice") for block in LEAF_BLOCKS]
+    netlists = []
+    for block in LEAF_BLOCKS:
+        path = ROOT / ("build/extracted" if extracted and block in DRAWN_BLOCKS else "circuits") / f"{block}.spice"
+        if not path.exists():
+            raise RuntimeError(f"{path} is missing: run signoff extract signoff/sikomp.toml {' '.join(DRAWN_BLOCKS)}")
+        netlists.append(str(path))
     return Setup(folder=folder, header=header, netlists=netlists, vdd=c.vdd, temp=c.temp, corner=c.name,
                  seed=seed, params={name: str(value) for name, value in params.items()})
 
@@ -87,13 +96,25 @@ def setup_from_environment(argv=None):
     parser.add_argument("--vcm", type=float, default=0.25)
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("--folder")
+    parser.add_argument("--extracted", action="store_true", help="the drawn blocks from build/extracted/")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a bench parameter, as a sign-off row's `at` sets it")
     args = parser.parse_args(argv)
-    return standalone(args.corner, args.temp, args.vdd, args.seed, args.folder, vcm=args.vcm)
+    params = {"vcm": args.vcm}
+    for item in args.param:
+        name, equals, value = item.partition("=")
+        if not equals or not name.isidentifier():
+            parser.error(f"--param takes NAME=VALUE, not {item!r}")
+        params[name] = value
+    return standalone(args.corner, args.temp, args.vdd, args.seed, args.folder, args.extracted, **params)
 
 
 def deck(setup, title, body, logic=False):
     """A whole deck: models, leaf cells, the top netlist, the logic if asked, then the bench body."""
     lines = [f"* {title}", setup.header.rstrip()]
+    if "vcm" not in setup.params:
+        # mid common mode where a row names none, as the plain decks have it
+        lines.append(f".param vcm={setup.vcm:g}")
     lines += [f".include {path}" for path in setup.netlists]
     lines.append(f".include {setup.top}")
     if logic:
@@ -124,15 +145,41 @@ def pwl_inputs(points, vcm):
     return [f"Vinp srcp 0 {side(1)}", f"Vinn srcn 0 {side(-1)}"]
 
 
-def fixture(inputs=None, clock=True, trim_code=None, half=0, first_edge_ns=CLOCK_NS / 2):
+def fixture_text(mode=0, en=None, iref=None):
+    """The committed fixture with its mode, enable and reference sources set for one deck.
+
+    en and iref, where given, replace the sources' values (a PWL for a power-down, say)."""
+    text = FIXTURE.read_text()
+    swaps = {"Vmode mode 0 0": f"Vmode mode 0 {{{int(mode)}*vdd}}"}
+    if en is not None:
+        swaps["Ven en 0 {vdd}"] = f"Ven en 0 {en}"
+    if iref is not None:
+        swaps["Iref irefsrc 0 5u"] = f"Iref irefsrc 0 {iref}"
+    for old, new in swaps.items():
+        if text.count(old + "\n") != 1:
+            raise RuntimeError(f"{FIXTURE.name} no longer has the line '{old}'")
+        text = text.replace(old + "\n", new + "\n")
+    return text
+
+
+def group_sources(groups=0):
+    """Sources for the hysteresis group enables where no logic drives them."""
+    return "".join(f"Vgroup{bit} group{bit} 0 {{{(int(groups) >> bit) & 1}*vdd}}\n" for bit in (2, 1, 0))
+
+
+def fixture(inputs=None, clock=True, trim_code=None, half=0, first_edge_ns=CLOCK_NS / 2, mode=0, groups=0,
+            en=None, iref=None):
     """The decks' fixture (supply, IREF, 1 kohm sources, the comparator) with inputs and a clock.
 
-    trim_code None leaves trim5..trim0 and half to the logic; a number drives them from sources."""
+    trim_code None leaves trim5..trim0, half and the group enables to the logic; a number drives them
+    from sources, the groups from the bits of groups. mode 1 selects the continuous mode."""
     edge = f"{EDGE_PS}p"
     high_ns = CLOCK_NS / 2 - EDGE_PS / 1000
     # The SR latch is held low for the operating point of every transient, which would otherwise leave
-    # it at its metastable point. A nodeset was not enough after a change of temperature.
-    lines = [f".include {FIXTURE}", ".ic v(out)=0 v(outb)={vdd}"]
+    # it at its metastable point. A nodeset was not enough after a change of temperature, but it is what
+    # an operating point or a DC sweep takes, where a metastable SR latch would add its crowbar current.
+    lines = [fixture_text(mode, en, iref).rstrip(), ".ic v(xdut.q)=0 v(xdut.qb)={vdd}",
+             ".nodeset v(xdut.q)=0 v(xdut.qb)={vdd}"]
     lines += inputs or swept_inputs()
     if clock:
         lines.append(f"Vclk clksrc 0 pulse(0 {{vdd}} {first_edge_ns:g}n {edge} {edge} {high_ns:g}n {CLOCK_NS:g}n)")
@@ -142,6 +189,7 @@ def fixture(inputs=None, clock=True, trim_code=None, half=0, first_edge_ns=CLOCK
         for bit in range(6):
             lines.append(f"Vtrim{bit} trim{bit} 0 {{{(int(trim_code) >> bit) & 1}*vdd}}")
         lines.append(f"Vhalf half 0 {{{int(half)}*vdd}}")
+        lines.append(group_sources(groups).rstrip())
     return "\n".join(lines) + "\n"
 
 
@@ -149,41 +197,62 @@ def run(setup, text, name="run"):
     return spice.run(text, setup.folder, name)
 
 
-def decision_steps(stop_s, step_s, window_s=2e-9):
+def decision_steps(stop_s, step_s, window_s=2e-9, edges=None):
     """A bench source, loaded by a resistor and by nothing of the IP, whose corners every step_s in the
     window after each rising clock edge are breakpoints of the transient. It holds the time step at
-    step_s where the latch decides and lets the rest of the cycle take longer steps."""
+    step_s where the latch decides and lets the rest of the cycle take longer steps.
+
+    edges, where given, lists the edge indices that get a window (sequence.edge numbering)."""
     count = int(round(window_s / step_s))
-    points, edge = [], sequence.FIRST_EDGE_S
-    while edge < stop_s:
-        points += [(edge + k * step_s, k % 2) for k in range(count + 1)]
-        edge += sequence.PERIOD_S
+    points, index = [], 0
+    while sequence.edge(index) < stop_s:
+        if edges is None or index in edges:
+            points += [(sequence.edge(index) + k * step_s, k % 2) for k in range(count + 1)]
+        index += 1
     pairs = " ".join(f"{time:.6g} {value}" for time, value in [(0.0, 0)] + points)
     return f"Vsteps steps 0 pwl({pairs})\nRsteps steps 0 1meg\n"
 
 
+@dataclass
+class Pins:
+    """The microcontroller's side of a whole-circuit run: static mode bits and PWL sources where given."""
+    mode: int = 0
+    hyst: int = 0
+    en: str = None
+    iref: str = None
+    cal: str = None
+    clock: str = None
+
+
 def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells=False, max_step="100p",
-                  decision_step=None, until_done=False):
+                  decision_step=None, until_done=False, pins=None, decision_edges=None, waves=()):
     """The comparator with the calibration logic in the loop, from reset, on a PWL differential input.
 
     The logic runs through d_cosim, or as the kit's standard cells in transistors with cells=True.
     max_step bounds the time step (doc/notes/time-step.md has what each run needs).
-    decision_step, where given, holds the step there for 2 ns after each rising edge, and max_step then
-    bounds it only in the rest of the cycle.
+    decision_step, where given, holds the step there for 2 ns after each rising edge (or after the
+    edges in decision_edges), and max_step then bounds it only in the rest of the cycle.
     until_done ends the run 2 ns after DONE rises, or at stop_s if it never does.
+    pins sets MODE, HYST, EN, IREF, CAL and CLK (Pins); waves names more vectors to return.
     Returns the log's figures and a dict of waveforms on one time axis, resampled every 100 ps."""
-    body = fixture(pwl_inputs(points, setup.vcm))
-    body += sequence.reset_source(setup.vdd) + "\nVcal cal 0 0\n"
+    pins = pins or Pins()
+    names = WAVES + [wave for wave in waves if wave not in WAVES]
+    body = fixture(pwl_inputs(points, setup.vcm), mode=pins.mode, en=pins.en, iref=pins.iref)
+    if pins.clock is not None:
+        body = re.sub(r"^Vclk clksrc 0 .*$", f"Vclk clksrc 0 {pins.clock}", body, count=1, flags=re.M)
+    body += sequence.reset_source(setup.vdd) + f"\nVcal cal 0 {pins.cal or 0}\n"
+    body += "".join(f"Vhyst{bit} hyst{bit} 0 {{{(int(pins.hyst) >> bit) & 1}*vdd}}\n" for bit in (1, 0))
     if decision_step is not None:
-        body += decision_steps(stop_s, decision_step)
+        body += decision_steps(stop_s, decision_step, edges=decision_edges)
     logic = "sikomp_cal_cells" if cells else "sikomp_cal_logic"
-    body += f"Xlogic vdd 0 clk rst_n cal out trim5 trim4 trim3 trim2 trim1 trim0 half done {logic}\n"
+    body += (f"Xlogic vdd 0 clk rst_n cal out mode en hyst1 hyst0 trim5 trim4 trim3 trim2 trim1 trim0 half done "
+             f"group2 group1 group0 {logic}\n")
     if cells:
         if not LOGIC_CELLS.exists():
             raise RuntimeError(f"{LOGIC_CELLS} is missing: run make logic-cells")
         body = f".include {LOGIC_CELLS}\n" + body
     wave_file = f"{name}_waves.txt"
-    control = [".control", f"save {' '.join(WAVES)} i(vdd)"]
+    control = [".control", f"save {' '.join(names)} i(vdd)"]
     if until_done:
         if average_from_s is not None:
             raise ValueError("a run that ends at DONE has no fixed span to average over")
@@ -199,28 +268,30 @@ def whole_circuit(setup, title, points, stop_s, name, average_from_s=None, cells
         control += ["let idd_ua = -idd_avg_a * 1e6", 'echo "idd_ua = $&idd_ua"']
     # linearize would pad a run stopped early with zeros up to stop_s, so that one is resampled here
     if not until_done:
-        control.append(f"linearize {' '.join(WAVES)}")
-    control += [f"wrdata {wave_file} {' '.join(WAVES)}", ".endc"]
+        control.append(f"linearize {' '.join(names)}")
+    control += [f"wrdata {wave_file} {' '.join(names)}", ".endc"]
     log = run(setup, deck(setup, title, body + "\n".join(control) + "\n", logic=not cells), name)
     data = np.loadtxt(setup.folder / wave_file, ndmin=2)
-    if data.shape[1] != 2 * len(WAVES):
-        raise RuntimeError(f"{wave_file}: {data.shape[1]} columns, expected {2 * len(WAVES)}")
+    if data.shape[1] != 2 * len(names):
+        raise RuntimeError(f"{wave_file}: {data.shape[1]} columns, expected {2 * len(names)}")
     time_s = data[:, 0]
+    labels = [label[2:-1] if label.startswith("v(") else label for label in names]
     if until_done:
         grid = np.arange(0.0, time_s[-1], 1e-10)
-        waves = {label[2:-1]: np.interp(grid, time_s, data[:, 2 * i + 1]) for i, label in enumerate(WAVES)}
-        waves["time"] = grid
+        result = {label: np.interp(grid, time_s, data[:, 2 * i + 1]) for i, label in enumerate(labels)}
+        result["time"] = grid
     else:
-        waves = {label[2:-1]: data[:, 2 * i + 1] for i, label in enumerate(WAVES)}
-        waves["time"] = time_s
-    return spice.values(log), waves
+        result = {label: data[:, 2 * i + 1] for i, label in enumerate(labels)}
+        result["time"] = time_s
+    return spice.values(log), result
 
 
-def calibration_from_reset(setup):
-    """The calibration with its inputs shorted, from reset release until DONE, with 50 ps steps where the
-    latch decides. Returns the time DONE rose and the code and half state read 1 ns before the end."""
+def calibration_from_reset(setup, force_v=0.0):
+    """The calibration with its inputs shorted, or held force_v apart, from reset release until DONE, with
+    50 ps steps where the latch decides. Returns the time DONE rose and the code and half state read 1 ns
+    before the end."""
     stop = sequence.edge(sequence.STIMULUS_EDGE)
-    _, waves = whole_circuit(setup, "calibration from reset", [(0.0, 0.0)], stop, "calibration",
+    _, waves = whole_circuit(setup, "calibration from reset", [(0.0, force_v)], stop, "calibration",
                              max_step="500p", decision_step=50e-12, until_done=True)
     return sequence.calibrated(waves["time"], waves, setup.vdd, waves["time"][-1] - 1e-9)
 

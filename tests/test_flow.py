@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -105,3 +106,26 @@ def test_failing_stage_prints_no_figure(tmp_path):
     assert "synth" in done.stderr
     assert " = " not in done.stdout
     assert "stage failed" in (tmp_path / "run/logs/synth.log").read_text()
+
+
+# Constraints
+
+def rtl_inputs(text):
+    """Input ports of the RTL module, buses as name[*]."""
+    inputs = []
+    for bus, names in re.findall(r"input\s+logic\s*(\[[^\]]+\])?\s*([\w\s,]+?)(?=,\s*(?:input|output)|\))", text):
+        inputs += [f"{name}[*]" if bus else name for name in re.findall(r"\w+", names)]
+    return inputs
+
+
+def test_rtl_inputs_known_answer():
+    text = "module m (input logic a, b, input logic [1:0] c, output logic d);"
+    assert rtl_inputs(text) == ["a", "b", "c[*]"]
+
+
+def test_sdc_constrains_every_input():
+    inputs = rtl_inputs((ROOT / "rtl/sikomp_cal.sv").read_text())
+    assert {"clk", "rst_n", "cal", "dec", "mode", "en", "hyst[*]"} <= set(inputs)
+    sdc = (ROOT / "flow/sikomp_cal.sdc").read_text()
+    for name in inputs:
+        assert re.search(rf"get_ports[^\]]*[{{ ]{re.escape(name)}[}} \]]", sdc), name

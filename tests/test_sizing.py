@@ -12,7 +12,8 @@ from design import netlist, size  # noqa: E402
 CASES = ROOT / "tests/cases"
 SIZES = ROOT / "build/sizes.json"
 CIRCUITS = ROOT / "circuits"
-BLOCKS = ("bias", "preamp", "clamp", "trimunit", "trimhalf", "trimdac", "latch", "srlatch")
+BLOCKS = ("bias", "preamp", "clamp", "trimunit", "trimhalf", "trimhyst", "trimdac", "latch", "srlatch", "ctamp",
+          "outsel")
 
 
 # Netlist parser
@@ -259,11 +260,13 @@ def altered_trimdac(old, new):
 
 
 @pytest.mark.parametrize("block, old, new, device", [
-    ("trimunit", "XMUNIT unit nbias vss vss sg13_lv_nmos w=1.02u", "XMUNIT unit nbias vss vss sg13_lv_nmos w=1.2u",
-     "XMUNIT"),
+    ("trimunit", "trimunit outp outn nbias on onb vss\nXMUNIT unit nbias vss vss sg13_lv_nmos w=1.02u",
+     "trimunit outp outn nbias on onb vss\nXMUNIT unit nbias vss vss sg13_lv_nmos w=1.2u", "XMUNIT"),
     ("trimhalf", "XMHALF unit nbias vss vss sg13_lv_nmos w=0.51u l=8u",
      "XMHALF unit nbias vss vss sg13_lv_nmos w=0.51u l=4u", "XMHALF"),
-    ("trimdac", "ng=1 m=32\nXMBLEEDN", "ng=1 m=31\nXMBLEEDN", "XMBLEEDP"),
+    ("trimdac", "ng=1 m=24\nXMBLEEDN", "ng=1 m=23\nXMBLEEDN", "XMBLEEDP"),
+    ("trimhyst", "XMDUMN outn onb outn vss sg13_lv_nmos w=0.15u", "XMDUMN outn onb outn vss sg13_lv_nmos w=0.3u",
+     "XMDUMN"),
 ])
 def test_changed_size_fails(block, old, new, device):
     expected = sizes()["blocks"][block]
@@ -276,3 +279,19 @@ def test_dropped_unit_fails():
     expected = sizes()["instances"]["trimdac"]
     _, calls = altered_trimdac("XU5_31 outp outn nbias trim5_d trim5_b vss trimunit\n", "")
     assert netlist.call_differences(expected, calls["trimdac"]) == ["XU5_31: in the sizes, not in the netlist"]
+
+
+@pytest.mark.parametrize("block, old, new, device", [
+    ("ctamp", "XMINP drainp outp tail vss sg13_lv_nmos w=7u", "XMINP drainp outp tail vss sg13_lv_nmos w=14u", "XMINP"),
+    ("ctamp", "XMREPTAIL replica bias vss vss sg13_lv_nmos w=5u l=1u", "XMREPTAIL replica bias vss vss sg13_lv_nmos w=5u l=2u",
+     "XMREPTAIL"),
+    ("outsel", "XMCLKN latchclk clkn vss vss sg13_lv_nmos w=2u l=0.13u ng=1", "XMCLKN latchclk clkn vss vss sg13_lv_nmos w=2u l=0.13u ng=2",
+     "XMCLKN"),
+])
+def test_changed_ct_size_fails(block, old, new, device):
+    text = (CIRCUITS / f"{block}.spice").read_text()
+    assert text.count(old) == 1, f"{old!r} is not exactly once in {block}.spice"
+    devices, _ = netlist.read(text.replace(old, new), f"altered {block}.spice", netlist.circuit_subcircuits())
+    problems = netlist.differences(sizes()["blocks"][block], devices[block])
+    assert problems and all(problem.startswith(device + ":") for problem in problems)
+

@@ -1,12 +1,13 @@
 # Sizing of the trim DAC cells
 
-The trim DAC is now built from cells. A unit cell (trimunit) holds one 1.02 um x 8 um sink and its own pair of minimum-size switches, a half cell (trimhalf) holds a 0.51 um sink and the same switches, and trimdac itself holds the two bleed sinks (29 units each), the bit drivers and the calls of the cells. Bit k calls trimunit 2^k times (XU5_0 to XU5_31 for the MSB) and the half input calls trimhalf once (XUH). The sizing script lists each of the three subcircuits as its own block, and writes the expected calls of trimdac into build/sizes.json next to the device sizes.
+The trim DAC is now built from cells. A unit cell (trimunit) holds one 1.02 um x 8 um sink and its own pair of minimum-size switches, a half cell (trimhalf) holds a 0.51 um sink and the same switches, and trimdac itself holds the two bleed sinks (24 units each since the hysteresis cells took 16 of the 64 bleed units), the bit drivers, the group drivers and the calls of the cells. Bit k calls trimunit 2^k times (XU5_0 to XU5_31 for the MSB) and the half input calls trimhalf once (XUH). The sizing script lists each of the three subcircuits as its own block, and writes the expected calls of trimdac into build/sizes.json next to the device sizes.
 
 | Block | Devices | Calls |
 |---|---|---|
 | trimunit | XMUNIT, XMSWN, XMSWP | |
 | trimhalf | XMHALF, XMSWN, XMSWP | |
-| trimdac | XMBLEEDP, XMBLEEDN, XMINV{P,N}k, XMBUF{P,N}k for k = 5 to 0 and H | 63 x trimunit, 1 x trimhalf |
+| trimhyst | XMUNIT, XMSWN, XMSWP, XMDUMN, XMDUMP | |
+| trimdac | XMBLEEDP, XMBLEEDN, XMINV{P,N}k, XMBUF{P,N}k for k = 5 to 0 and H, the ct inverter and the group drivers | 63 x trimunit, 1 x trimhalf, 16 x trimhyst |
 
 XMNDIODE in bias stays at 20 units of the same sink.
 
