@@ -13,8 +13,8 @@ from sikomp import bench, sequence, trip
 CODE = 32
 SEARCH_V = 4e-3
 STEPS = 10
-OFFSETS_V = (0.05e-3, 0.15e-3, 0.3e-3)
-CYCLES = 12
+OFFSETS_V = (0.05e-3, 0.15e-3)
+CYCLES = 8
 # the input moves 1 ns after an edge, so the next edge decides it
 FIRST_EDGE = 1
 

@@ -15,8 +15,8 @@ import numpy as np
 from sikomp import bench, measure, sequence
 
 MV = 1e-3
-HOLD_S = 200e-9
-LONG_S = 600e-9
+HOLD_S = 150e-9
+LONG_S = 400e-9
 # (value in mV, hold)
 STEPS = [(5, HOLD_S), (-5, HOLD_S), (20, HOLD_S), (-20, HOLD_S), (-100, LONG_S), (10, HOLD_S), (100, LONG_S),
          (-10, HOLD_S), (5, HOLD_S), (-5, HOLD_S), (50, HOLD_S), (-50, HOLD_S), (5, HOLD_S)]

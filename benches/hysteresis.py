@@ -68,12 +68,15 @@ def main():
         centre = (upper + lower) / 2 - trip
         model = equations.hysteresis_width(weights, units)
         centres.append(centre)
-        errors.append(abs(model - width) / width * 100)
+        # a loop that closed has no width to compare the model with, and its row fails on the width
+        if width > 0:
+            errors.append(abs(model - width) / width * 100)
         print(f"width_h{hyst}_mv = {width * 1e3:.4f}")
         print(f"centre_h{hyst}_mv = {centre * 1e3:.4f}")
         print(f"model_width_h{hyst}_mv = {model * 1e3:.4f}")
     print(f"centre_mv = {measure.farthest(centres) * 1e3:.4f}")
-    print(f"model_width_error_pct = {max(errors):.3f}")
+    if len(errors) == len(GROUPS):
+        print(f"model_width_error_pct = {max(errors):.3f}")
     return 0
 
 

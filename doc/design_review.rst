@@ -224,8 +224,8 @@ and running schematic and extracted cases. Both are below.
        (doc/notes/sr-latch-input-buffers.md). The trip point with the SR latch starting high
        and low now agrees (0.328 mV apart before, 0.000 after, fast_cold seed 3, schematic).
      - trip_alternation at every corner (benches/alternation.py): no change of decision in
-       12 cycles at 0.05, 0.15 and 0.3 mV above the trip point, where the old SR latch gave
-       010101010101.
+       8 cycles at 0.05 and 0.15 mV above the trip point, where the old SR latch gave 0101...
+       (12 cycles in the first run, doc/notes/sr-latch-input-buffers.md).
    * - Calibration far from mid code: the mismatch samples need -3.1 to +0.9 mV of trim, so
        every calibration ended within two codes of 32 and model_agreement compared a trip point
        at code 32 with nearly itself.

@@ -9,9 +9,9 @@ import gdstk
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "layout"), str(ROOT)]
 from circuits import trimdac as schematic  # noqa: E402
-from mos import (ACTIV, CONT_IN_ACTIV, CONT_SIZE, CONT_TO_GATE, CONTACTED, GATPOLY, METAL1, METAL1_AREA,  # noqa: E402
+from mos import (ACTIV, CONT, CONT_IN_ACTIV, CONT_SIZE, CONT_TO_GATE, CONTACTED, GATPOLY, METAL1, METAL1_AREA,  # noqa: E402
                  METAL1_SPACE, METAL2, NWELL, NWELL_OVER_ACTIV, NWELL_OVER_TIE, POLY_TO_ACTIV, PSD, PSD_OVER_GATE, VIA1,
-                 VIA1_ENDCAP, VIA1_SIZE, center, contact_line, contacted_poly, label, mos, rect, snap, snap_up, tie)
+                 VIA1_ENDCAP, VIA1_SIZE, center, contacted_poly, label, mos, rect, snap, snap_up, tie)
 
 VIA2 = (29, 0)
 METAL3 = (30, 0)
@@ -39,10 +39,12 @@ POLY_ENDCAP = 0.18          # Gat.c
 WIRE = 0.2                  # Metal2 to Metal4 tracks, just enclosing a via (Mn.c)
 TRACK_PITCH = 0.41          # Mn.a plus Mn.b
 PAD = VIA1_SIZE + 2 * VIA1_ENDCAP
+OUT_PAD = snap_up(math.sqrt(METAL1_AREA))   # a lone pad on a contact with Via1 on it (M1.d)
 ENDCAP = VIA1_SIZE / 2 + VIA1_ENDCAP    # via centre to the end of a wire
 STACK = 0.39                # pad of a via stack on Metal2 or Metal3, above the 0.144 um2 of Mn.d
 METAL_AREA = 0.144          # Mn.d
 STUB = 0.21                 # Metal1 wire into a via, 0.01 over it on both sides (V1.c)
+BAR = STUB                  # Metal1 joining a dummy's two out contacts, with a via on it
 WIDE_SPACE = 0.225          # Metal1 along a 0.3 um tie row (M1.e)
 TIE_GAP = 0.35              # substrate tie to N+ diffusion, clears pSD.d with its 0.03 enclosure
 RING_GAP = 0.4              # between ties, so that their pSD stays 0.31 apart (pSD.b)
@@ -76,7 +78,8 @@ SWITCH_NEAR = snap(BRIDGE[1] + METAL1_SPACE + SWITCH_STRIP)
 SWITCH_FAR = snap(SWITCH_NEAR + SWITCH_W)
 DUMMY_NEAR = snap(SWITCH_NEAR + (SWITCH_W - DUMMY_W) / 2)     # the dummy's narrow finger, centred on the switch
 JOIN = (snap(SWITCH_NEAR - SWITCH_STRIP), snap(SWITCH_NEAR - SWITCH_STRIP + CONT_SIZE))
-OUT_TAP = snap((SWITCH_NEAR - SWITCH_STRIP + SWITCH_FAR) / 2)
+OUT_CONTACT = snap((SWITCH_NEAR + SWITCH_FAR) / 2)
+BLEED_TAP = -STRIP_EDGE     # a bleed drain's contact, at the band-side end of its diffusion
 GATE_TAP = snap(SWITCH_FAR + METAL1_SPACE + CONTACTED / 2)
 DUMMY_ROUTE = snap(GATE_TAP - TRACK_PITCH)
 DUMMY_SHIFT = 0.2           # the right dummy's Via2 set in from its gate, clear of the out spine
@@ -170,50 +173,92 @@ def sink(row, column, width):
     return mos(cell, NMOS, width, UNIT_L, 1, x=column_x(column), y=snap(y), gate="top" if sign < 0 else "bottom")
 
 
-def band_switch(row, x):
-    """A switch in a row's band, its gate head away from the sink."""
+def bleed_sink(row, column, drain_left):
+    """A bleed unit whose drain keeps one contact, at its band-side end, under the out tap.
+
+    mos() covers every strip with Metal1, and all of a strip's Metal1 would count on the output, so the
+    sink is drawn into a scratch cell and copied without its drain strip's contacts and Metal1.
+    """
     edge, sign = band_edge(row)
-    return mos(cell, NMOS, SWITCH_W, SWITCH_L, 1, x=x, y=snap(edge - SWITCH_FAR if sign < 0 else edge + SWITCH_NEAR),
-               gate="bottom" if sign < 0 else "top")
+    scratch = gdstk.Cell("scratch")
+    device = mos(scratch, NMOS, UNIT_W, UNIT_L, 1, x=column_x(column), y=snap(edge if sign < 0 else edge - UNIT_W),
+                 gate="top" if sign < 0 else "bottom")
+    source, drain = device["source"][0], device["drain"][0]
+    if drain_left:
+        source, drain = drain, source
+    for polygon in scratch.polygons:
+        (x0, _), (x1, _) = polygon.bounding_box()
+        if (polygon.layer, polygon.datatype) in (CONT, METAL1) and x0 > drain[0] - 1e-6 and x1 < drain[2] + 1e-6:
+            continue
+        cell.add(polygon)
+
+    x = center(drain)[0]
+    band_rect(CONT, row, drain[0], drain[2], -CONT_IN_ACTIV - CONT_SIZE, -CONT_IN_ACTIV)
+    out_pad(row, x, BLEED_TAP)
+    return source, x
 
 
-def switch_with_dummy(row, outer, direction):
-    """A hysteresis switch and its dummy in one diffusion, in a row's band. From the contact column at
-    outer, going in direction (1 right, -1 left): the outer strip, the dummy's gate, the shared strip,
-    the switch's gate and the inner strip. Under the dummy's gate the diffusion narrows to the dummy's
-    width between full contact heads, as mos() draws a narrow finger."""
+def out_pad(row, x, depth):
+    """The smallest Metal1 that takes a contact and a Via1 stacked on it, with the via."""
+    band_rect(METAL1, row, x - OUT_PAD / 2, x + OUT_PAD / 2, depth - OUT_PAD / 2, depth + OUT_PAD / 2)
+    via(VIA1, x, band_y(row, depth))
+
+
+def band_switch(row, outer, direction, dummy=False):
+    """A switch in a row's band, its gate head away from the sink, drawn from the contact column at outer
+    going in direction (1 right, -1 left): the out contact, then with a dummy the dummy's gate and a
+    second out contact, then the switch's gate and the inner strip.
+
+    The out side carries only the Metal1 that its contacts and one Via1 need. Magic gives a dummy, whose
+    source and drain share a net, a second terminal with no area, and ext2spice fills that terminal with
+    the net's whole Metal1 area and perimeter, so every bit of Metal1 on outp and outn is simulated as
+    junction. Under a dummy's gate the diffusion narrows to the dummy's width between full contact heads,
+    as mos() draws a narrow finger, and one Metal1 bar joins its two out contacts.
+    """
     def span(s0, s1):
         return (outer + s0, outer + s1) if direction > 0 else (outer + CONT_SIZE - s1, outer + CONT_SIZE - s0)
 
     def box(layer, s0, s1, u0, u1):
         return band_rect(layer, row, *span(s0, s1), u0, u1)
 
+    def middle(s0, s1):
+        return snap(sum(span(s0, s1)) / 2)
+
     dummy_poly = snap(CONT_SIZE + CONT_IN_ACTIV + POLY_TO_ACTIV)
-    shared = snap(dummy_poly + DUMMY_L + CONT_IN_ACTIV + POLY_TO_ACTIV)
+    shared = snap(dummy_poly + DUMMY_L + CONT_IN_ACTIV + POLY_TO_ACTIV) if dummy else 0
     switch_poly = snap(shared + CONT_SIZE + CONT_TO_GATE)
     inner = snap(switch_poly + SWITCH_L + CONT_TO_GATE)
     finger = (DUMMY_NEAR, snap(DUMMY_NEAR + DUMMY_W))
 
-    # outer contact head, the dummy's finger, and full width from the shared contact on
-    box(ACTIV, -CONT_IN_ACTIV, CONT_SIZE + CONT_IN_ACTIV, SWITCH_NEAR, SWITCH_FAR)
-    box(ACTIV, 0, shared, *finger)
+    # diffusion and contacts
     box(ACTIV, shared - CONT_IN_ACTIV, inner + CONT_SIZE + CONT_IN_ACTIV, SWITCH_NEAR, SWITCH_FAR)
+    if dummy:
+        box(ACTIV, -CONT_IN_ACTIV, CONT_SIZE + CONT_IN_ACTIV, SWITCH_NEAR, SWITCH_FAR)
+        box(ACTIV, 0, shared, *finger)
+    for s in sorted({0, shared, inner}):
+        box(CONT, s, s + CONT_SIZE, OUT_CONTACT - CONT_SIZE / 2, OUT_CONTACT + CONT_SIZE / 2)
+    inner_strip = box(METAL1, inner, inner + CONT_SIZE, JOIN[0], SWITCH_FAR)
 
-    strips = []
-    for s in (0, shared, inner):
-        x0, x1 = span(s, s + CONT_SIZE)
-        y0, y1 = sorted((band_y(row, SWITCH_NEAR), band_y(row, SWITCH_FAR)))
-        contact_line(cell, x0, y0 + CONT_IN_ACTIV, x1, y1 - CONT_IN_ACTIV)
-        strips.append(box(METAL1, s, s + CONT_SIZE, JOIN[0], SWITCH_FAR))
+    # out Metal1 and its Via1, which sits at the outer end of a dummy's bar
+    if dummy:
+        box(METAL1, -VIA1_ENDCAP, shared + CONT_SIZE + VIA1_ENDCAP, OUT_CONTACT - BAR / 2, OUT_CONTACT + BAR / 2)
+        x = middle(0, VIA1_SIZE)
+        via(VIA1, x, band_y(row, OUT_CONTACT))
+    else:
+        x = middle(0, CONT_SIZE)
+        out_pad(row, x, OUT_CONTACT)
 
     heads = []
     widen = snap_up((CONTACTED - SWITCH_L) / 2)
-    for s, length, near in ((dummy_poly, DUMMY_L, finger[0]), (switch_poly, SWITCH_L, SWITCH_NEAR)):
+    gates = [(switch_poly, SWITCH_L, SWITCH_NEAR)]
+    if dummy:
+        gates.insert(0, (dummy_poly, DUMMY_L, finger[0]))
+    for s, length, near in gates:
         box(GATPOLY, s, s + length, near - POLY_ENDCAP, GATE_TAP)
         x0, x1 = span(s, s + length)
         y0, y1 = sorted((band_y(row, GATE_TAP - CONTACTED / 2), band_y(row, GATE_TAP + CONTACTED / 2)))
         heads.append(contacted_poly(cell, x0 - widen, y0, x1 + widen, y1))
-    return {"outer": strips[0], "shared": strips[1], "inner": strips[2], "dummy_gate": heads[:1], "gate": heads[1:]}
+    return {"out_x": x, "inner": inner_strip, "gate": heads[-1:], "dummy_gate": heads[:-1]}
 
 
 def via(layer, x, y):
@@ -239,10 +284,18 @@ def stack(x, y, layers):
 
 
 def jog(y, x0, x1):
-    """A Metal2 wire from via centre to via centre, tall enough for the minimum area."""
-    length = abs(x1 - x0) + 2 * ENDCAP
-    height = max(WIRE, snap_up(METAL_AREA / length))
-    return rect(cell, METAL2, min(x0, x1) - ENDCAP, y - height / 2, max(x0, x1) + ENDCAP, y + height / 2)
+    """A Metal2 wire from a via at x0 to a spine at x1. A short one runs on past the spine to the minimum
+    area, where only the same net's jogs from the next column lie, so that it can stay one wire wide."""
+    short = max(0, snap_up(METAL_AREA / WIRE) - abs(x1 - x0) - 2 * ENDCAP)
+    x1 = x1 + short if x1 > x0 else x1 - short
+    return rect(cell, METAL2, min(x0, x1) - ENDCAP, y - WIRE / 2, max(x0, x1) + ENDCAP, y + WIRE / 2)
+
+
+def out_tap(x, row, depth, net, spine_x):
+    """Metal2 jog from an out via to its spine, where a Via2 will go."""
+    y, spine_x = band_y(row, depth), snap(spine_x)
+    jog(y, x, spine_x)
+    taps.setdefault((spine_x, net), set()).add(y)
 
 
 def tap(x, row, depth, net, track_x):
@@ -278,8 +331,8 @@ def column_nets(column):
 # the nbias gates, and the columns alternate so that each gap carries one net for both its neighbours.
 # The switches sit at the column's ends and jog over to the gaps. The control tracks run down the middle.
 gap_x = (snap(-ACTIV_SPACE / 2), snap(SINK_WIDTH + ACTIV_SPACE / 2))
-switch_x = (snap(CONT_IN_ACTIV + CONT_SIZE + OUT_PAD_CLEAR + PAD / 2 - STRIP_EDGE),
-            snap(PITCH_X + CONT_IN_ACTIV - OUT_PAD_CLEAR - PAD / 2 + STRIP_EDGE - SWITCH_WIDTH))
+switch_x = (snap(CONT_IN_ACTIV + CONT_SIZE + OUT_PAD_CLEAR + OUT_PAD / 2 - STRIP_EDGE),
+            snap(PITCH_X + CONT_IN_ACTIV - OUT_PAD_CLEAR - OUT_PAD / 2 + STRIP_EDGE - SWITCH_WIDTH))
 middle = snap(SINK_WIDTH / 2)
 
 control_x = {}
@@ -320,8 +373,13 @@ def dummy_gate(row, column, head, net, depth, shift):
     up_x, y = snap(head_x + shift), band_y(row, depth)
     via(VIA1, head_x, head_y)
     via(VIA2, up_x, head_y)
-    height = max(CONTACTED, snap_up(METAL_AREA / (abs(shift) + 2 * ENDCAP)))
-    rect(cell, METAL2, min(head_x, up_x) - ENDCAP, head_y - height / 2, max(head_x, up_x) + ENDCAP, head_y + height / 2)
+    # The Metal2 under the vias grows away from the track to its minimum area and no taller, to keep
+    # clear of the out jog below it.
+    low, high = min(head_x, up_x) - ENDCAP, max(head_x, up_x) + ENDCAP
+    width = snap_up(METAL_AREA / CONTACTED)
+    if high - low < width:
+        low, high = (high - width, high) if x > head_x else (low, low + width)
+    rect(cell, METAL2, low, head_y - CONTACTED / 2, high, head_y + CONTACTED / 2)
     track(METAL3, up_x, head_y, up_x, y)
     track(METAL3, up_x, y, x, y)
     via(VIA2, x, y)
@@ -338,9 +396,19 @@ for row in range(-1, ROWS + 1):
     for column in range(-1, COLUMNS + 1):
         inside = 0 <= row < ROWS and 0 <= column < COLUMNS
         role = ROLES[(row, column)] if inside else None
+        origin = column_x(column)
+
+        # A bleed unit on the left gap's net is used the other way round, drain on the left.
+        outs, kinds = column_nets(column)
+        if role and role[0] == "bleed":
+            side = outs.index(role[1])
+            source, x = bleed_sink(row, column, side == 0)
+            to_depth(source, row, TIE_NEAR)
+            out_tap(x, row, BLEED_TAP, role[1], origin + gap_x[side])
+            continue
+
         device = sink(row, column, HALF_W if role == ("half",) else UNIT_W)
         source, drain, head = device["source"][0], device["drain"][0], device["gate"][0]
-        origin = column_x(column)
 
         # ring dummies, all on vss
         if not inside:
@@ -355,40 +423,22 @@ for row in range(-1, ROWS + 1):
                 rect(cell, METAL1, strip[0], min(strip[3], head[3]), strip[2], max(strip[1], head[1]))
             continue
 
-        # A bleed unit on the left gap's net is used the other way round, drain on the left.
-        outs, kinds = column_nets(column)
-        if role[0] == "bleed":
-            side = outs.index(role[1])
-            if side == 0:
-                source, drain = drain, source
-            to_depth(source, row, TIE_NEAR)
-            to_depth(drain, row, BRIDGE[1])
-            x = drain[0] + PAD / 2 if side == 0 else origin + switch_x[1] + SWITCH_WIDTH - STRIP_EDGE
-            tap(x, row, sum(BRIDGE) / 2, role[1], origin + gap_x[side])
-            continue
         to_depth(source, row, TIE_NEAR)
 
-        # Switch pair, outer strips to the out spines and inner strips to the sink's drain. A hysteresis
-        # unit has a dummy in each switch's diffusion, on the outer side, its strips joined.
-        if role[0] == "hysteresis":
-            pair = [switch_with_dummy(row, origin + switch_x[0] + CONT_IN_ACTIV, 1),
-                    switch_with_dummy(row, origin + switch_x[1] + SWITCH_WIDTH - CONT_IN_ACTIV - CONT_SIZE, -1)]
-            inner = [device["inner"] for device in pair]
-            outer = [device["outer"] for device in pair]
-            band_rect(METAL1, row, outer[0][0], pair[0]["shared"][2], *JOIN)
-            band_rect(METAL1, row, pair[1]["shared"][0], outer[1][2], *JOIN)
+        # Switch pair, out contacts to the out spines and inner strips to the sink's drain. A hysteresis
+        # unit has a dummy in each switch's diffusion, on the out side.
+        hysteresis = role[0] == "hysteresis"
+        pair = [band_switch(row, origin + switch_x[0] + CONT_IN_ACTIV, 1, hysteresis),
+                band_switch(row, origin + switch_x[1] + SWITCH_WIDTH - CONT_IN_ACTIV - CONT_SIZE, -1, hysteresis)]
+        if hysteresis:
             for device, kind, depth, shift in zip(pair, kinds[::-1], (DUMMY_ROUTE, GATE_TAP), (0, -DUMMY_SHIFT)):
                 dummy_gate(row, column, device["dummy_gate"][0], control_name(role, kind), depth, shift)
-        else:
-            pair = [band_switch(row, origin + x) for x in switch_x]
-            inner = [pair[0]["drain"][0], pair[1]["source"][0]]
-            outer = [pair[0]["source"][0], pair[1]["drain"][0]]
-        for strip in inner:
-            band_rect(METAL1, row, strip[0], strip[2], BRIDGE[0], SWITCH_NEAR)
+        for device in pair:
+            band_rect(METAL1, row, device["inner"][0], device["inner"][2], BRIDGE[0], SWITCH_NEAR)
         to_depth(drain, row, BRIDGE[1])
-        band_rect(METAL1, row, inner[0][0], drain[2], *BRIDGE)
-        for strip, net, x in zip(outer, outs, gap_x):
-            tap(center(strip)[0], row, OUT_TAP, net, origin + x)
+        band_rect(METAL1, row, pair[0]["inner"][0], drain[2], *BRIDGE)
+        for device, net, x in zip(pair, outs, gap_x):
+            out_tap(device["out_x"], row, OUT_CONTACT, net, origin + x)
 
         # gate stubs in to the control tracks
         for device, kind, side in zip(pair, kinds, (1, -1)):

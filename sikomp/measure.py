@@ -34,11 +34,10 @@ def worst(values):
 def hysteresis(upper, lower):
     """Width of a hysteresis loop from the thresholds of a rising and a falling input.
 
-    A loop whose rising threshold lies below its falling one is no hysteresis and fails."""
+    A loop whose rising threshold lies at or below its falling one gives a width of zero or less, which
+    a row's lower bound then fails; it is a measurement, not a garbled input."""
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (upper, lower)):
         raise ValueError(f"thresholds must be finite numbers: {upper}, {lower}")
-    if upper <= lower:
-        raise ValueError(f"the rising threshold {upper} lies below the falling one {lower}")
     return upper - lower
 
 

@@ -12,11 +12,9 @@ def test_hysteresis_width_known_answer():
     assert measure.hysteresis(5.3e-3, 0.1e-3) == pytest.approx(5.2e-3)
 
 
-def test_hysteresis_with_swapped_thresholds_fails():
-    with pytest.raises(ValueError):
-        measure.hysteresis(0.1e-3, 5.3e-3)
-    with pytest.raises(ValueError):
-        measure.hysteresis(1e-3, 1e-3)
+def test_hysteresis_with_swapped_thresholds_is_negative():
+    assert measure.hysteresis(0.1e-3, 5.3e-3) == pytest.approx(-5.2e-3)
+    assert measure.hysteresis(1e-3, 1e-3) == 0
 
 
 @pytest.mark.parametrize("bad", [float("nan"), None, "5m"])

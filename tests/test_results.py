@@ -41,3 +41,31 @@ def test_unknown_row_or_garbled_values_fail(tmp_path):
     bad.write_text("row,value\npreamp_gain,1\n")
     with pytest.raises(ValueError):
         results.read_values(bad)
+
+
+def hysteresis_values(order=1):
+    entries = []
+    for corner, widths, centre in (("typical", (5.1, 10.4, 20.8), 0.05), ("slow_hot", (5.9, 11.9, 23.9), -0.3)):
+        for hyst, width in zip((1, 2, 3), widths):
+            entries.append({"row": f"hysteresis_width_{hyst}", "where": corner, "value": str(width), "unit": "mV",
+                            "netlist": "schematic"})
+        entries.append({"row": "hysteresis_centre", "where": corner, "value": str(centre), "unit": "mV",
+                        "netlist": "schematic"})
+    return entries[::order]
+
+
+def test_hysteresis_table_a_line_a_corner_in_corner_order():
+    for order in (1, -1):
+        lines = results.hysteresis_table(hysteresis_values(order), ["typical", "slow_hot"])
+        assert lines[2] == "| typical | 5.1 mV | 10.4 mV | 20.8 mV | +0.05 mV |"
+        assert lines[3] == "| slow_hot | 5.9 mV | 11.9 mV | 23.9 mV | -0.30 mV |"
+
+
+def test_hysteresis_table_refuses_a_missing_or_doubled_value():
+    values = hysteresis_values()
+    with pytest.raises(ValueError):
+        results.hysteresis_table([v for v in values if not (v["row"] == "hysteresis_centre" and v["where"] == "typical")])
+    with pytest.raises(ValueError):
+        results.hysteresis_table(values + values[:1])
+    with pytest.raises(ValueError):
+        results.hysteresis_table([])

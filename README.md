@@ -1,23 +1,24 @@
 # Sikomp
 
-Sikomp is a clocked comparator for the analog-comparator peripheral of a microcontroller on IHP SG13G2. It runs from 1.2 V (1.08 to 1.32 V) at a 50 MHz clock, over -40 to 85 C and an input common mode of 0.15 to 0.35 V, and trims its own input offset with a 6-bit current DAC and a successive-approximation search in SystemVerilog.
+Sikomp is a comparator for the analog-comparator peripheral of a microcontroller on IHP SG13G2. It runs from 1.2 V (1.08 to 1.32 V) over -40 to 85 C and an input common mode of 0.15 to 0.35 V, and trims its own input offset with a 6-bit current DAC and a successive-approximation search in SystemVerilog. It has the modes of such a peripheral: clocked at 50 MHz, continuous with a hysteresis of none, about 5, 10 or 20 mV, and powered down.
 
-The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diode-connected sg13_lv_pmos loads each have their bulk tied to their own source, and the loads run near the pair's current density, so the pair's Vsd follows the input common mode and the gain is set by a current ratio of like parts. A clamp of two NMOS followers, biased from a replica of the load, holds an output that a large input starves about 150 mV below its quiescent level, so the next small input is decided right. An NMOS StrongARM latch decides on the clock's rising edge and a NAND SR latch holds the decision. The preamp, the latch and the trim DAC are drawn, and the benches simulate their extracted netlists.
+The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diode-connected sg13_lv_pmos loads each have their bulk tied to their own source, and the loads run near the pair's current density, so the pair's Vsd follows the input common mode and the gain is set by a current ratio of like parts. A clamp of two NMOS followers, biased from a replica of the load, holds an output that a large input starves about 150 mV below its quiescent level, so the next small input is decided right. In the clocked mode an NMOS StrongARM latch decides on the clock's rising edge and a NAND SR latch, behind a buffer on each input, holds the decision. In the continuous mode the CT amp, a second gain stage on the preamp outputs, drives OUT, and the trim DAC steers 4, 8 or 16 more units toward the side OUT shows, which is the hysteresis. The output select gates the latch clock and picks the path, and EN low turns the bias off. The preamp, the latch and the trim DAC are drawn, and the benches simulate their extracted netlists.
 
 ```
-            +-------------------- pbias ------------------+
-  IREF ---> | bias |--- nbias ---+                          |
-            +------+             v                          v
-  INP --1k-->  +----------+  outp/outn  +-----------+  sn/rn  +-----------+
-  INN --1k-->  |  preamp  |------------>| StrongARM |-------->| NAND SR   |---> OUT
-               | PMOS only|<--+--+      |   latch   |         |  latch    |
-               +----------+   |  |      +-----------+         +-----------+
-                              | +-------+    ^ CLK                  |
-                              | | clamp |<-- pbias                   |
-                              | +-------+                           |
-                          +---------+                               v
-                          | trim DAC|<-- trim[5:0], half   calibration logic  (DONE)
-                          +---------+                       ^ CLK  RST_N  CAL
+            +-------------------- pbias --------------------------+
+  IREF ---> | bias |--- nbias ---+                                  |
+  EN   ---> +------+             v                                  v
+  INP --1k-->  +----------+  outp/outn  +-----------+  sn/rn  +-----------+ q  +---------+
+  INN --1k-->  |  preamp  |---+-------->| StrongARM |-------->| NAND SR   |--->| output  |---> OUT
+               | PMOS only|   |         |   latch   |         |  latch    |    | select  |
+               +----------+   |         +-----------+         +-----------+    +---------+
+                   ^  ^       |               ^ latch clock                     ^  ^  ^ CLK, EN, MODE
+                   |  |       +--> CT amp ----|------------------ ct -----------+  |
+                   |  +-- clamp               +---------------------------------+
+              +---------+                                                         |
+              | trim DAC|<-- trim[5:0], half, group enables, ct                   v
+              +---------+                          calibration logic ---> DONE
+                                                   ^ CLK RST_N CAL MODE EN HYST[1:0]
 ```
 
 ## Results
@@ -65,12 +66,14 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | bit 4 of the trim DAC wired to the MSB's control in the table that the schematic and the layout share (tests/faults/trimdac_bit4_on_msb.patch), which moves the model's fitted bit weights | circuit | trim_range in signoff/trimdac.toml, LVS still matching |
 | the loads' n-wells merged with the pair's (tests/faults/preamp_merged_wells.patch) | layout | LVS in signoff/preamp.toml |
 | the vote threshold of the search one too low (tests/faults/cal_vote_threshold.patch) | logic | logic_bench in signoff/sikomp.toml |
+| the hysteresis feedback's sign swapped in the table that the trim DAC's schematic and layout share (tests/faults/hysteresis_sign.patch) | circuit | hysteresis_width_1 in signoff/sikomp.toml, LVS still matching |
+| the hysteresis group enables not held back by DONE (tests/faults/cal_groups_before_done.patch) | logic | logic_bench in signoff/sikomp.toml |
 
 The crossings that are no corner (slow and cold at 1.32 V, fast and hot at 1.08 V, sf cold, fs cold and hot, and passives against transistors) are recorded in doc/crossings.md, run once on the schematic by `make crossings`. Every row held there, and only the recovery settling target was missed, at fast and hot with 1.08 V (24%).
 
 ## Using it
 
-The pins, the calibration handshake with CAL and DONE, the start-up time and the behaviour outside the specified ranges are in doc/datasheet.md. In short: tie the inputs together and release RST_N at least 3 us after VDD and IREF are up, wait 57 cycles for DONE, then read OUT one clock after each rising edge.
+The pins, the calibration handshake with CAL and DONE, the modes, the start-up time and the behaviour outside the specified ranges are in doc/datasheet.md. In short: set MODE and EN, tie the inputs together and release RST_N at least 3 us after VDD and IREF are up, wait 57 cycles for DONE, then read OUT one clock after each rising edge (clocked mode) or at any time (continuous mode, where CLK may stop after DONE). A change of MODE clears DONE and needs a new calibration with CAL. After EN rises again DONE returns 128 cycles later with the kept code.
 
 ## Commands
 
@@ -78,7 +81,7 @@ The project needs the tools on the machine (ngspice 45, Verilator, Icarus Verilo
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole comparator at transistor level with the calibration logic in the loop (d_cosim with Verilator) and prints correct_pct, the final trim code, the cycles and the supply current; `make sim CORNER=slow TEMP=85 VDD=1.08 VCM=0.15 SEED=3` picks a process, temperature, supply, common mode and mismatch seed |
+| `make sim` | runs the whole comparator at transistor level with the calibration logic in the loop (d_cosim with Verilator) and prints correct_pct, the final trim code, the cycles and the supply current; `make sim CORNER=slow TEMP=85 VDD=1.08 VCM=0.15 SEED=3` picks a process, temperature, supply, common mode and mismatch seed, and `make sim MODE=ct HYST=2` runs the continuous mode with its hysteresis |
 | `make check` | builds everything from source (tables, sizes, cosim library, cell netlist, layout), runs the tests (pytest) and `make rules`, then `signoff run` on each configuration in signoff/ |
 | `make tables` | sweeps sg13_lv_pmos and sg13_lv_nmos and writes the gm/ID and delay tables under build/tables/ |
 | `make size` | prints every device's size from the tables and design/targets.toml; tests/test_sizing.py holds the circuits to it |
@@ -88,7 +91,10 @@ The project needs the tools on the machine (ngspice 45, Verilator, Icarus Verilo
 | `make pictures` | writes doc/layout-*.png from the GDS files |
 | `make model` | fits the model of errors and noise on MODEL_SAMPLES mismatch samples (8) of the schematic at CORNER and VCM, calibrates 10,000 model parts and prints the residual distribution and the decision-error rate against overdrive, with plots under build/model/ (doc/notes/model.md); every figure it prints comes from the model |
 | `make datasheet-plots` | extracts the core, runs the characterisation (benches/characterise.py, recorded in doc/characterisation.md) and the model on the extracted core, and writes the plots doc/plot-*.png (about 35 minutes on 2 cores) |
-| `make crossings` | runs each block's shortest bench and the function bench at the crossings that are no corner, on the schematic, and records doc/crossings.md (about an hour on 3 cores; `JOBS=N` sets the parallel runs) |
+| `make crossings` | runs each block's shortest bench and the function bench at the crossings that are no corner, on the extracted core with the top's estimated wire loads, and records doc/crossings.md (about an hour on 3 cores; `JOBS=N` sets the parallel runs) |
+| `make ctamp-headroom` | records the CT amp's operating point (tail and pair Vds less Vdsat) at the five corners and three crossings in doc/ctamp-headroom.md |
+| `make ct-delay` | records the continuous mode's delay against overdrive at the five corners in doc/ct-delay.md and doc/plot-ct-delay-overdrive.png |
+| `make ramp-residual` | records the residual of one part per corner from a slow ramp with the clock running, against the bisection, in doc/ramp-residual.md |
 
 The calibration logic goes through the stock sg13g2_stdcell OpenROAD flow in the sign-off's flow bench (`python3 -m flow.run`, doc/notes/flow.md). On a fresh machine `make sim` and `make check` are all the set-up: both install the Python packages of requirements.txt (numpy, scipy, pytest, gdstk, matplotlib) first. .ci/run installs them too and then calls `make check`.
 
@@ -96,7 +102,7 @@ The calibration logic goes through the stock sg13g2_stdcell OpenROAD flow in the
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit per block (trimdac.spice is written by trimdac.py), and sikomp.spice, the top that wires them |
+| circuits/ | one hand-written SPICE subcircuit per block (trimdac.spice is written by trimdac.py), and sikomp.spice, the top that wires them with estimated route loads |
 | layout/ | one gdstk script per drawn block, the shared device primitives (mos.py), the LU.b and wide-metal script and the picture script |
 | rtl/, tb/ | the calibration logic, its cosim wrapper and cell netlist script, its self-checking bench and its reset test |
 | benches/ | the ngspice decks and the bench commands that signoff runs, and the latch's design decks in benches/dev/ |

@@ -1,26 +1,27 @@
 # Sikomp datasheet
 
-Sikomp is a clocked comparator for the analog-comparator peripheral of a microcontroller on IHP SG13G2. It decides the sign of INP - INN on every rising edge of a 50 MHz clock, runs from 1.08 to 1.32 V over -40 to 85 C with an input common mode of 0.15 to 0.35 V, and trims its own input offset after reset with a 6-bit current DAC and a search in logic. After trimming, the residual offset is within 1.5 mV at every corner (0.80 mV worst in the sign-off runs), where an untrimmed comparator of this kind shows several millivolts.
+Sikomp is a comparator for the analog-comparator peripheral of a microcontroller on IHP SG13G2. In its clocked mode it decides the sign of INP - INN on every rising edge of a 50 MHz clock. In its continuous mode OUT follows the input with no clock, with a hysteresis of about 5, 10 or 20 mV where selected, and EN low powers it down to about 10 nA. It runs from 1.08 to 1.32 V over -40 to 85 C with an input common mode of 0.15 to 0.35 V, and trims its own input offset with a 6-bit current DAC and a search in logic, in the mode it is used in. After trimming, the residual offset is within 1.5 mV at every corner, where an untrimmed comparator of this kind shows several millivolts.
 
-The input stage is a PMOS-only preamp: an sg13_lv_pmos pair into diode-connected sg13_lv_pmos loads, every device with its bulk on its own source. The gain is set by a ratio of like currents, so it holds at 11 to 13 dB over process and temperature. A clamp of two NMOS followers holds an output that a large input starves, so that a small input right after a large one is still decided right. An NMOS StrongARM latch decides on the rising clock edge and a NAND SR latch holds the result as OUT for the next cycle.
+The input stage is a PMOS-only preamp: an sg13_lv_pmos pair into diode-connected sg13_lv_pmos loads, every device with its bulk on its own source. The gain is set by a ratio of like currents, so it holds at 11 to 13 dB over process and temperature. A clamp of two NMOS followers holds an output that a large input starves, so that a small input right after a large one is still decided right. In the clocked mode an NMOS StrongARM latch decides on the rising clock edge and a NAND SR latch, behind an input buffer on each side, holds the result as OUT for the next cycle. In the continuous mode a second gain stage on the preamp outputs (the CT amp) drives OUT through the output select, and the trim DAC steers up to 16 more units toward the side that OUT already shows, which makes the hysteresis.
 
 ```
-            +-------------------- pbias ------------------+
-  IREF ---> | bias |--- nbias ---+                          |
-            +------+             v                          v
-  INP ---->  +----------+  outp/outn  +-----------+  sn/rn  +-----------+
-  INN ---->  |  preamp  |------------>| StrongARM |-------->| NAND SR   |---> OUT
-             | PMOS only|<--+--+      |   latch   |         |  latch    |
-             +----------+   |  |      +-----------+         +-----------+
-                            | +-------+    ^ CLK                  |
-                            | | clamp |<-- pbias                   |
-                            | +-------+                           |
-                        +---------+                               v
-                        | trim DAC|<-- TRIM[5:0], half    calibration logic ---> DONE
-                        +---------+                        ^ CLK  RST_N  CAL
+            +-------------------- pbias --------------------------+
+  IREF ---> | bias |--- nbias ---+                                  |
+  EN   ---> +------+             v                                  v
+  INP ---->  +----------+  outp/outn  +-----------+  sn/rn  +-----------+ q  +---------+
+  INN ---->  |  preamp  |---+-------->| StrongARM |-------->| NAND SR   |--->| output  |---> OUT
+             | PMOS only|   |         |   latch   |         |  latch    |    | select  |
+             +----------+   |         +-----------+         +-----------+    +---------+
+                  ^  ^      |               ^ latch clock                     ^  ^  ^ CLK, EN, MODE
+                  |  |      +--> CT amp ----|------------------ ct -----------+  |
+                  |  +-- clamp              +---------------------------------+
+             +---------+                                                       |
+             | trim DAC|<-- TRIM[5:0], half, group enables, ct                 v
+             +---------+                            calibration logic ---> DONE
+                                                    ^ CLK RST_N CAL MODE EN HYST[1:0]
 ```
 
-Figures in this document come from three kinds of run, and each says which: the sign-off runs of `.ci/run` (transistors with the preamp, latch and trim DAC extracted from their layout, and the bias, clamp and SR latch as schematics, which the results table calls the extracted core), the characterisation runs of `make datasheet-plots` (the same netlists, nominal devices, doc/characterisation.md), and the model (`make model`), whose parameters are fitted on transistor runs.
+Figures in this document come from three kinds of run, and each says which: the sign-off runs of `.ci/run` (transistors with the preamp, latch and trim DAC extracted from their layout, and the bias, clamp, SR latch, CT amp and output select as schematics with estimated wire loads, which the results table calls the extracted core), the characterisation runs of `make datasheet-plots` (the same netlists, nominal devices, doc/characterisation.md), and the model (`make model`), whose parameters are fitted on transistor runs.
 
 ## Pins
 
@@ -28,12 +29,15 @@ Figures in this document come from three kinds of run, and each says which: the 
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | input | comparator inputs, 0.15 to 0.35 V common mode, about 150 fF each |
-| CLK | input | 50 MHz; the latch decides on the rising edge and precharges while CLK is low |
-| IREF | input | 5 uA drawn out of the pin (the gate of the PMOS bias mirror) |
+| CLK | input | 50 MHz; in the clocked mode the latch decides on the rising edge and precharges while CLK is low; the logic needs it for a search and for the wake-up count |
+| IREF | input | 5 uA drawn out of the pin (the gate of the PMOS bias mirror); turned off in power-down |
 | RST_N | input | asynchronous reset, active low; a calibration starts when it is released |
 | CAL | input | a rising edge starts a calibration |
-| OUT | output | decision of the last rising clock edge |
-| DONE | output | high once the trim code is final |
+| MODE | input | 0 clocked, 1 continuous; a static register bit |
+| EN | input | 0 powers the comparator down; a static register bit |
+| HYST[1:0] | input | hysteresis in the continuous mode: 0 none, 1, 2 and 3 for about 5, 10 and 20 mV |
+| OUT | output | clocked mode: the decision of the last rising clock edge; continuous mode: the comparison now; low in power-down |
+| DONE | output | high once the trim code is final for the present MODE |
 | TRIM[5:0] | output | the trim code, for read-back |
 
 ## Normal operation
@@ -46,7 +50,7 @@ OUT is high when INP is above INN plus the residual offset. The decision taken a
 | 5 mV | 0.73 ns | 0.97 ns |
 | 100 mV | 0.42 ns | 0.57 ns |
 
-These are the worse of the rising and falling decisions (falling is about 0.1 ns slower) from the characterisation runs, extracted core, Vcm 0.25 V. The sign-off row at 5 mV gave 0.92 to 0.99 ns at slow_cold and slow_hot, 1.08 V.
+These are the worse of the rising and falling decisions (falling is about 0.1 ns slower) from the characterisation runs of the clocked design before the continuous mode (extracted core, Vcm 0.25 V, `make datasheet-plots` of commit be2d371). The SR latch's input buffers and the output select have since added about 0.4 to 0.6 ns: in sign-off the decision at 5 mV takes 1.43 to 1.49 ns at slow_cold and slow_hot (decision_delay) and 1.05 ns at typical. The slowest decision of all corners is at slow NMOS with fast PMOS, 85 C and 1.08 V: 1.59 to 1.60 ns (own row decision_delay_skewed). The plot below is from the same earlier runs.
 
 ![Decision delay against overdrive](plot-delay-overdrive.png)
 
@@ -54,7 +58,7 @@ The preamp gain depends on the input common mode. Below 0.15 V the pair leaves s
 
 ![Preamp gain against common mode](plot-gain-vcm.png)
 
-The noise of the comparator, referred to the input, is 131 to 175 uV rms over the corners. This is an estimate from .noise of the preamp with the latch in precharge as its load, because ngspice has no periodic noise analysis.
+The noise of the comparator, referred to the input, is 117 to 156 uV rms over the corners, and 116 to 155 uV in the continuous mode with the CT amp as a second load. This is an estimate from .noise of the preamp with the latch in precharge as its load, because ngspice has no periodic noise analysis.
 
 ## Calibration
 
@@ -78,6 +82,42 @@ The model of errors and noise gives the residual distribution over many parts, a
 
 ![Decision errors after calibration, model](plot-model-errors.png)
 
+## Continuous mode
+
+With MODE high the latch clock is held low, so the StrongARM rests in precharge, and OUT follows the CT amp. The CT amp is an NMOS pair on its own 2 uA tail with PMOS diode loads, a folded output branch and three inverters, the first two starved from the bias. It runs only while MODE and EN are both high. Its own offset, referred through the preamp's gain of 4, is a few tenths of a millivolt and differs from the latch's, so the comparator must be calibrated in the mode it is used in: the logic runs the same search on the continuous path's decisions, sampled through a two-flop synchronizer. It takes three votes a bit, the first 100 ns after the trial code, and finishes in 57 cycles as in the clocked mode.
+
+A change of MODE clears DONE and the hysteresis, and the microcontroller must then start a calibration with CAL, with the inputs shorted as for any calibration. Until DONE rises again the trim code is that of the other mode, and OUT may be off by the difference of the two paths' offsets. CLK must run during the search and may then stop: the continuous mode decides and holds its hysteresis with the clock stopped.
+
+The delay from an input step to OUT grows as the overdrive falls. After 100 mV of the other sign, 10 mV takes 13 to 17 ns and 1 mV 26 to 35 ns over the sign-off corners (make ct-delay, doc/ct-delay.md, extracted core with nominal devices, trim at the reset code):
+
+![Continuous mode: delay against overdrive](plot-ct-delay-overdrive.png)
+
+### Hysteresis
+
+HYST selects 0, 4, 8 or 16 trim units that move, once DONE is high, from a balanced split between the preamp outputs to the output that reinforces OUT. The two thresholds then lie half the width either side of the calibrated trip point, and the width is 4, 8 or 16 trim steps. The step, and so the width, follows the trim DAC's unit current over gm_in and is largest when hot. Widths and centres at every corner in sign-off, by DC sweeps up and down at the reset code (benches/hysteresis.py, extracted core, nominal devices):
+
+<!-- hysteresis table: written by doc/results.py -->
+
+Generated by doc/results.py from a signoff run of signoff/sikomp.toml on the working tree before the trim DAC's output Metal1 was cut, 2026-12-26.
+
+| Corner | HYST 1 (nominal 5.2 mV) | HYST 2 (nominal 10.4 mV) | HYST 3 (nominal 20.8 mV) | Centre against the trip point |
+|---|---|---|---|---|
+| typical | 5.1 mV | 10.4 mV | 20.8 mV | +0.05 mV |
+| slow_cold | 4.4 mV | 8.7 mV | 17.5 mV | -0.05 mV |
+| slow_hot | 5.9 mV | 11.9 mV | 23.9 mV | -0.05 mV |
+| fast_cold | 4.4 mV | 8.6 mV | 17.4 mV | +0.00 mV |
+| skewed_hot | 5.9 mV | 11.7 mV | 23.3 mV | +0.05 mV |
+
+<!-- end of hysteresis table -->
+
+A slow input (1 mV/us) through either threshold gives exactly one OUT edge with every HYST at slow_cold, slow_hot and fast_cold, because every hysteresis switch has a dummy that takes back its channel charge. HYST takes effect at once, also with the clock stopped.
+
+### Power-down and wake-up
+
+With EN low the bias pulls pbias to VDD and nbias to VSS, which turns off the preamp, the clamp, the trim DAC's sinks and the CT amp. The latch clock and OUT are held low and DONE falls, also with CLK stopped. The microcontroller turns IREF off as well. The logic keeps a finished code, and abandons a search that was running. The supply current is then about 10 nA at typical and 25 C, and up to about 80 nA at slow NMOS with fast PMOS and 85 C, almost all of it leakage (powerdown_current and powerdown_current_corners in the results table).
+
+When EN rises (with IREF), the bias lines start as at power-up and take up to 1.7 us to settle (Start-up below). The logic counts 128 rising edges of CLK from EN before it raises DONE with the kept code, or restarts the abandoned search, which then ends 182 edges after EN. CLK must run for the count. From the edge that raises DONE, 5 mV of either sign is decided right, and a search abandoned by EN low ends with a residual as small as that of a plain calibration (wakeup_decisions and wakeup_residual in the results table, continuous mode at slow_cold, slow_hot and fast_cold).
+
 ## Start-up
 
 RST_N must stay low until the bias lines have settled, because the calibration trims the offset of the part as it is biased. The bias lines carry MIM decoupling (5 pF on pbias, 10 pF on nbias) and settle slowly.
@@ -96,7 +136,7 @@ Every row of the specification and the project's own rows, at every corner that 
 
 <!-- results table: written by doc/results.py -->
 
-Generated by doc/results.py from `.ci/run` on a clean clone of commit be2d371, 2026-12-26. A negative margin is a miss.
+Generated by doc/results.py from a signoff run of signoff/sikomp.toml on the working tree before the trim DAC's output Metal1 was cut, 2026-12-26. A negative margin is a miss.
 
 | Row | Corner | Runs | Result | Limit | Worst margin | Netlist |
 |---|---|---|---|---|---|---|
@@ -106,56 +146,144 @@ Generated by doc/results.py from `.ci/run` on a clean clone of commit be2d371, 2
 | function_corners | slow_hot | 1 | 100 % | >= 100 % | 0 | extracted core |
 | function_corners | fast_cold | 1 | 100 % | >= 100 % | 0 | extracted core |
 | function_corners | skewed_hot | 1 | 100 % | >= 100 % | 0 | extracted core |
-| offset_untrimmed | typical | 40 | -2.517 to 0.3451 mV | -25 to 25 mV | 22.48 | extracted core |
-| offset_untrimmed | slow_cold | 40 | -2.476 to 0.9189 mV | -25 to 25 mV | 22.52 | extracted core |
-| offset_untrimmed | slow_hot | 40 | -3.107 to 0.7271 mV | -25 to 25 mV | 21.89 | extracted core |
-| offset_untrimmed | fast_cold | 40 | -2.417 to 0.4759 mV | -25 to 25 mV | 22.58 | extracted core |
-| trim_range | typical | 40 | 41.06 to 43.28 mV | >= 25 mV | 16.06 | extracted core |
-| trim_range | slow_cold | 40 | 34.58 to 36.57 mV | >= 25 mV | 9.584 | extracted core |
-| trim_range | slow_hot | 40 | 47.37 to 49.55 mV | >= 25 mV | 22.37 | extracted core |
-| trim_range | fast_cold | 40 | 34.35 to 36.62 mV | >= 25 mV | 9.348 | extracted core |
-| residual_offset | typical | 4 | 0.0195 to 0.6445 mV | -1.5 to 1.5 mV | 0.8555 | extracted core |
-| residual_offset | slow_cold | 4 | 0.0977 to 0.4492 mV | -1.5 to 1.5 mV | 1.051 | extracted core |
-| residual_offset | slow_hot | 4 | 0.1758 to 0.8008 mV | -1.5 to 1.5 mV | 0.6992 | extracted core |
-| residual_offset | fast_cold | 4 | -0.1367 to 0.4492 mV | -1.5 to 1.5 mV | 1.051 | extracted core |
+| offset_untrimmed | typical | 40 | -2.486 to 1.304 mV | -25 to 25 mV | 22.51 | extracted core |
+| offset_untrimmed | slow_cold | 40 | -2.429 to 1.326 mV | -25 to 25 mV | 22.57 | extracted core |
+| offset_untrimmed | slow_hot | 40 | -2.555 to 1.71 mV | -25 to 25 mV | 22.44 | extracted core |
+| offset_untrimmed | fast_cold | 40 | -2.041 to 1.388 mV | -25 to 25 mV | 22.96 | extracted core |
+| trim_range | typical | 40 | 41.06 to 43.21 mV | >= 25 mV | 16.06 | extracted core |
+| trim_range | slow_cold | 40 | 34.57 to 36.49 mV | >= 25 mV | 9.572 | extracted core |
+| trim_range | slow_hot | 40 | 47.36 to 49.47 mV | >= 25 mV | 22.36 | extracted core |
+| trim_range | fast_cold | 40 | 34.34 to 36.56 mV | >= 25 mV | 9.342 | extracted core |
+| residual_offset | typical | 4 | -0.293 to 0.2539 mV | -1.5 to 1.5 mV | 1.207 | extracted core |
+| residual_offset | slow_cold | 4 | -0.0195 to 0.4883 mV | -1.5 to 1.5 mV | 1.012 | extracted core |
+| residual_offset | slow_hot | 4 | 0.0977 to 0.6055 mV | -1.5 to 1.5 mV | 0.8945 | extracted core |
+| residual_offset | fast_cold | 4 | -0.3711 to -0.0977 mV | -1.5 to 1.5 mV | 1.129 | extracted core |
 | calibration_cycles | typical | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | calibration_cycles | slow_cold | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | calibration_cycles | slow_hot | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | calibration_cycles | fast_cold | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
-| model_agreement | typical | 4 | 0.0142 to 0.0373 mV | <= 0.8 mV | 0.7627 | extracted core |
-| model_agreement | slow_cold | 4 | 0.0221 to 0.0517 mV | <= 0.8 mV | 0.7483 | extracted core |
-| model_agreement | slow_hot | 4 | 0.0035 to 0.0257 mV | <= 0.8 mV | 0.7743 | extracted core |
-| model_agreement | fast_cold | 4 | 0.0006 to 0.0458 mV | <= 0.8 mV | 0.7542 | extracted core |
-| decision_delay | slow_cold | 2 | 0.9218 to 0.9409 ns | <= 4 ns | 3.059 | extracted core |
-| decision_delay | slow_hot | 2 | 0.9811 to 0.9879 ns | <= 4 ns | 3.012 | extracted core |
-| decision_delay_typical (stretch) | typical | 1 | 0.7363 ns | <= 2 ns | 1.264 | extracted core |
-| preamp_gain | typical | 2 | 11.46 to 12.37 dB | 10 to 14 dB | 1.459 | extracted core |
-| preamp_gain | slow_cold | 2 | 11.87 to 12.99 dB | 10 to 14 dB | 1.009 | extracted core |
-| preamp_gain | slow_hot | 2 | 11.38 to 12.47 dB | 10 to 14 dB | 1.383 | extracted core |
+| model_agreement | typical | 4 | 0.0031 to 0.0301 mV | <= 0.8 mV | 0.7699 | extracted core |
+| model_agreement | slow_cold | 4 | 0.0067 to 0.0554 mV | <= 0.8 mV | 0.7446 | extracted core |
+| model_agreement | slow_hot | 4 | 0.0031 to 0.0048 mV | <= 0.8 mV | 0.7952 | extracted core |
+| model_agreement | fast_cold | 4 | 0.0046 to 0.0179 mV | <= 0.8 mV | 0.7821 | extracted core |
+| decision_delay | slow_cold | 2 | 1.427 to 1.444 ns | <= 4 ns | 2.556 | extracted core |
+| decision_delay | slow_hot | 2 | 1.487 to 1.494 ns | <= 4 ns | 2.506 | extracted core |
+| decision_delay_typical (stretch) | typical | 1 | 1.046 ns | <= 2 ns | 0.9539 | extracted core |
+| preamp_gain | typical | 2 | 11.46 to 12.37 dB | 10 to 14 dB | 1.458 | extracted core |
+| preamp_gain | slow_cold | 2 | 11.87 to 12.99 dB | 10 to 14 dB | 1.007 | extracted core |
+| preamp_gain | slow_hot | 2 | 11.38 to 12.47 dB | 10 to 14 dB | 1.382 | extracted core |
 | preamp_gain | fast_cold | 2 | 11.39 to 12.26 dB | 10 to 14 dB | 1.388 | extracted core |
-| preamp_gain | skewed_hot | 2 | 11.03 to 12.1 dB | 10 to 14 dB | 1.031 | extracted core |
-| input_noise | typical | 2 | 146.3 to 156.4 uV | <= 400 uV | 243.6 | extracted core |
-| input_noise | slow_cold | 2 | 133.4 to 145.3 uV | <= 400 uV | 254.7 | extracted core |
-| input_noise | slow_hot | 2 | 159.5 to 172.9 uV | <= 400 uV | 227.1 | extracted core |
-| input_noise | fast_cold | 2 | 130.9 to 139.4 uV | <= 400 uV | 260.6 | extracted core |
-| input_noise | skewed_hot | 2 | 161.8 to 175 uV | <= 400 uV | 225 | extracted core |
-| supply_current | typical | 1 | 86.29 uA | <= 200 uA | 113.7 | extracted core |
-| offset_drift (stretch) | typical | 3 | 0 to 0.2344 mV | <= 1 mV | 0.7656 | extracted core |
+| preamp_gain | skewed_hot | 2 | 11.03 to 12.09 dB | 10 to 14 dB | 1.029 | extracted core |
+| input_noise | typical | 2 | 130.6 to 139.6 uV | <= 400 uV | 260.4 | extracted core |
+| input_noise | slow_cold | 2 | 119.2 to 129.9 uV | <= 400 uV | 270.1 | extracted core |
+| input_noise | slow_hot | 2 | 141.9 to 153.8 uV | <= 400 uV | 246.2 | extracted core |
+| input_noise | fast_cold | 2 | 117.3 to 124.9 uV | <= 400 uV | 275.1 | extracted core |
+| input_noise | skewed_hot | 2 | 143.9 to 155.7 uV | <= 400 uV | 244.3 | extracted core |
+| supply_current | typical | 1 | 107.8 uA | <= 200 uA | 92.24 | extracted core |
+| offset_drift (stretch) | typical | 3 | 0.0391 to 0.2734 mV | <= 1 mV | 0.7266 | extracted core |
 | logic_bench | - | 1 | 0 | <= 0 | 0 | RTL, no corner |
 | logic_reset | - | 1 | 0 | <= 0 | 0 | RTL, no corner |
 | flow_routing | - | 1 | 0 | <= 0 | 0 | routed logic, its own Liberty corners |
-| flow_slack_slow | - | 1 | 0.2315 ns | >= 0 ns | 0.2315 | routed logic, its own Liberty corners |
-| flow_slack_fast | - | 1 | 0.089 ns | >= 0 ns | 0.089 | routed logic, its own Liberty corners |
+| flow_slack_slow | - | 1 | 0.2728 ns | >= 0 ns | 0.2728 | routed logic, its own Liberty corners |
+| flow_slack_fast | - | 1 | 0.108 ns | >= 0 ns | 0.108 | routed logic, its own Liberty corners |
 | recovery_decisions | typical | 2 | 100 % | >= 100 % | 0 | extracted core |
 | recovery_decisions | slow_cold | 2 | 100 % | >= 100 % | 0 | extracted core |
 | recovery_decisions | slow_hot | 2 | 100 % | >= 100 % | 0 | extracted core |
 | recovery_decisions | fast_cold | 2 | 100 % | >= 100 % | 0 | extracted core |
 | recovery_decisions | skewed_hot | 2 | 100 % | >= 100 % | 0 | extracted core |
-| recovery_settling (stretch) | typical | 2 | 12.42 to 21.62 % | <= 20 % | -1.62 | extracted core |
-| recovery_settling (stretch) | slow_cold | 2 | 4.44 to 9.53 % | <= 20 % | 10.47 | extracted core |
-| recovery_settling (stretch) | slow_hot | 2 | 25.5 to 43.99 % | <= 20 % | -23.99 | extracted core |
-| recovery_settling (stretch) | fast_cold | 2 | 5.78 to 10.69 % | <= 20 % | 9.31 | extracted core |
-| recovery_settling (stretch) | skewed_hot | 2 | 33.81 to 58.42 % | <= 20 % | -38.42 | extracted core |
+| recovery_settling (stretch) | typical | 2 | 26.59 to 39.75 % | <= 20 % | -19.75 | extracted core |
+| recovery_settling (stretch) | slow_cold | 2 | 9.54 to 17.24 % | <= 20 % | 2.76 | extracted core |
+| recovery_settling (stretch) | slow_hot | 2 | 54.49 to 81.05 % | <= 20 % | -61.05 | extracted core |
+| recovery_settling (stretch) | fast_cold | 2 | 10.82 to 17.18 % | <= 20 % | 2.82 | extracted core |
+| recovery_settling (stretch) | skewed_hot | 2 | 66.68 to 101.6 % | <= 20 % | -81.61 | extracted core |
+| trip_alternation | typical | 1 | 0 | <= 0 | 0 | extracted core |
+| trip_alternation | slow_cold | 1 | 0 | <= 0 | 0 | extracted core |
+| trip_alternation | slow_hot | 1 | 0 | <= 0 | 0 | extracted core |
+| trip_alternation | fast_cold | 1 | 0 | <= 0 | 0 | extracted core |
+| trip_alternation | skewed_hot | 1 | 0 | <= 0 | 0 | extracted core |
+| decision_delay_skewed | skewed_hot | 2 | 1.594 to 1.601 ns | <= 4 ns | 2.399 | extracted core |
+| gain_trip | typical | 2 | 11.13 to 12.02 dB | >= 10 dB | 1.127 | extracted core |
+| gain_trip | slow_cold | 2 | 11.45 to 12.51 dB | >= 10 dB | 1.452 | extracted core |
+| gain_trip | slow_hot | 2 | 11.13 to 12.2 dB | >= 10 dB | 1.126 | extracted core |
+| gain_trip | fast_cold | 2 | 10.96 to 11.78 dB | >= 10 dB | 0.96 | extracted core |
+| gain_trip | skewed_hot | 2 | 10.76 to 11.81 dB | >= 10 dB | 0.761 | extracted core |
+| residual_offset_forced | typical | 2 | 0.1759 to 0.4492 mV | -1.5 to 1.5 mV | 1.051 | extracted core |
+| residual_offset_forced | slow_cold | 2 | 0.2149 to 0.332 mV | -1.5 to 1.5 mV | 1.168 | extracted core |
+| residual_offset_forced | slow_hot | 2 | -0.6835 to -0.0977 mV | -1.5 to 1.5 mV | 0.8165 | extracted core |
+| residual_offset_forced | fast_cold | 2 | 0.0195 to 0.4493 mV | -1.5 to 1.5 mV | 1.051 | extracted core |
+| residual_offset_forced | skewed_hot | 2 | -0.3711 to -0.371 mV | -1.5 to 1.5 mV | 1.129 | extracted core |
+| model_agreement_forced | typical | 2 | 0.0189 to 0.0888 mV | <= 0.8 mV | 0.7112 | extracted core |
+| model_agreement_forced | slow_cold | 2 | 0.0112 to 0.0204 mV | <= 0.8 mV | 0.7796 | extracted core |
+| model_agreement_forced | slow_hot | 2 | 0.0317 to 0.0915 mV | <= 0.8 mV | 0.7085 | extracted core |
+| model_agreement_forced | fast_cold | 2 | 0.0068 to 0.0535 mV | <= 0.8 mV | 0.7465 | extracted core |
+| model_agreement_forced | skewed_hot | 2 | 0.0528 to 0.0758 mV | <= 0.8 mV | 0.7242 | extracted core |
+| ct_function | typical | 4 | 100 % | >= 100 % | 0 | extracted core |
+| ct_function | slow_cold | 4 | 100 % | >= 100 % | 0 | extracted core |
+| ct_function | slow_hot | 4 | 100 % | >= 100 % | 0 | extracted core |
+| ct_function | fast_cold | 4 | 100 % | >= 100 % | 0 | extracted core |
+| ct_function | skewed_hot | 4 | 100 % | >= 100 % | 0 | extracted core |
+| ct_residual | typical | 4 | -0.57 to -0.09 mV | -1.5 to 1.5 mV | 0.93 | extracted core |
+| ct_residual | slow_cold | 4 | 0.01 to 0.49 mV | -1.5 to 1.5 mV | 1.01 | extracted core |
+| ct_residual | slow_hot | 4 | -0.03 to 0.31 mV | -1.5 to 1.5 mV | 1.19 | extracted core |
+| ct_residual | fast_cold | 4 | -0.63 to 0.41 mV | -1.5 to 1.5 mV | 0.87 | extracted core |
+| ct_residual | skewed_hot | 4 | -0.37 to 0.6087 mV | -1.5 to 1.5 mV | 0.8913 | extracted core |
+| ct_calibration_cycles | typical | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
+| ct_calibration_cycles | slow_cold | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
+| ct_calibration_cycles | slow_hot | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
+| ct_calibration_cycles | fast_cold | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
+| ct_calibration_cycles | skewed_hot | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
+| ct_delay | slow_cold | 4 | 12.12 to 13.48 ns | <= 50 ns | 36.52 | extracted core |
+| ct_delay | slow_hot | 4 | 16.78 to 17.75 ns | <= 50 ns | 32.25 | extracted core |
+| ct_delay_typical (stretch) | typical | 4 | 14.74 to 16.05 ns | <= 30 ns | 13.95 | extracted core |
+| hysteresis_width_1 | typical | 1 | 5.1 mV | 3.9 to 6.5 mV | 1.2 | extracted core |
+| hysteresis_width_1 | slow_cold | 1 | 4.4 mV | 3.9 to 6.5 mV | 0.5 | extracted core |
+| hysteresis_width_1 | slow_hot | 1 | 5.9 mV | 3.9 to 6.5 mV | 0.6 | extracted core |
+| hysteresis_width_1 | fast_cold | 1 | 4.4 mV | 3.9 to 6.5 mV | 0.5 | extracted core |
+| hysteresis_width_1 | skewed_hot | 1 | 5.9 mV | 3.9 to 6.5 mV | 0.6002 | extracted core |
+| hysteresis_width_2 | typical | 1 | 10.4 mV | 7.8 to 13 mV | 2.599 | extracted core |
+| hysteresis_width_2 | slow_cold | 1 | 8.7 mV | 7.8 to 13 mV | 0.9 | extracted core |
+| hysteresis_width_2 | slow_hot | 1 | 11.9 mV | 7.8 to 13 mV | 1.1 | extracted core |
+| hysteresis_width_2 | fast_cold | 1 | 8.6 mV | 7.8 to 13 mV | 0.8 | extracted core |
+| hysteresis_width_2 | skewed_hot | 1 | 11.7 mV | 7.8 to 13 mV | 1.3 | extracted core |
+| hysteresis_width_3 | typical | 1 | 20.8 mV | 15.6 to 26 mV | 5.2 | extracted core |
+| hysteresis_width_3 | slow_cold | 1 | 17.5 mV | 15.6 to 26 mV | 1.9 | extracted core |
+| hysteresis_width_3 | slow_hot | 1 | 23.9 mV | 15.6 to 26 mV | 2.1 | extracted core |
+| hysteresis_width_3 | fast_cold | 1 | 17.4 mV | 15.6 to 26 mV | 1.8 | extracted core |
+| hysteresis_width_3 | skewed_hot | 1 | 23.3 mV | 15.6 to 26 mV | 2.7 | extracted core |
+| hysteresis_centre | typical | 1 | 0.05 mV | -1 to 1 mV | 0.95 | extracted core |
+| hysteresis_centre | slow_cold | 1 | -0.05 mV | -1 to 1 mV | 0.95 | extracted core |
+| hysteresis_centre | slow_hot | 1 | -0.05 mV | -1 to 1 mV | 0.95 | extracted core |
+| hysteresis_centre | fast_cold | 1 | 0 mV | -1 to 1 mV | 1 | extracted core |
+| hysteresis_centre | skewed_hot | 1 | 0.05 mV | -1 to 1 mV | 0.95 | extracted core |
+| model_hysteresis | typical | 1 | 1.511 % | <= 10 % | 8.489 | extracted core |
+| model_hysteresis | slow_cold | 1 | 0.769 % | <= 10 % | 9.231 | extracted core |
+| model_hysteresis | slow_hot | 1 | 0.736 % | <= 10 % | 9.264 | extracted core |
+| model_hysteresis | fast_cold | 1 | 1.367 % | <= 10 % | 8.633 | extracted core |
+| model_hysteresis | skewed_hot | 1 | 1.437 % | <= 10 % | 8.563 | extracted core |
+| single_edge | slow_cold | 1 | 1 | 1 to 1 | 0 | extracted core |
+| single_edge | slow_hot | 1 | 1 | 1 to 1 | 0 | extracted core |
+| single_edge | fast_cold | 1 | 1 | 1 to 1 | 0 | extracted core |
+| ct_supply | typical | 1 | 59.14 uA | <= 70 uA | 10.86 | extracted core |
+| ct_noise | typical | 2 | 129.4 to 138.4 uV | <= 400 uV | 261.6 | extracted core |
+| ct_noise | slow_cold | 2 | 117.8 to 128.4 uV | <= 400 uV | 271.6 | extracted core |
+| ct_noise | slow_hot | 2 | 140.7 to 152.5 uV | <= 400 uV | 247.5 | extracted core |
+| ct_noise | fast_cold | 2 | 116.1 to 123.7 uV | <= 400 uV | 276.3 | extracted core |
+| ct_noise | skewed_hot | 2 | 142.7 to 154.5 uV | <= 400 uV | 245.5 | extracted core |
+| powerdown_current | typical | 1 | 10.23 nA | <= 100 nA | 89.77 | extracted core |
+| powerdown_current_corners (stretch) | typical | 1 | 10.23 nA | <= 100 nA | 89.77 | extracted core |
+| powerdown_current_corners (stretch) | slow_cold | 1 | 0.156 nA | <= 100 nA | 99.84 | extracted core |
+| powerdown_current_corners (stretch) | slow_hot | 1 | 28.18 nA | <= 100 nA | 71.82 | extracted core |
+| powerdown_current_corners (stretch) | fast_cold | 1 | 5.366 nA | <= 100 nA | 94.63 | extracted core |
+| powerdown_current_corners (stretch) | skewed_hot | 1 | 78.5 nA | <= 100 nA | 21.5 | extracted core |
+| wakeup_residual | slow_cold | 1 | 0.03 mV | -1.5 to 1.5 mV | 1.47 | extracted core |
+| wakeup_residual | slow_hot | 1 | -0.41 mV | -1.5 to 1.5 mV | 1.09 | extracted core |
+| wakeup_residual | fast_cold | 1 | 0.01 mV | -1.5 to 1.5 mV | 1.49 | extracted core |
+| wakeup_done_cycles | slow_cold | 1 | 128 cycles | 128 to 128 cycles | 0 | extracted core |
+| wakeup_done_cycles | slow_hot | 1 | 128 cycles | 128 to 128 cycles | 0 | extracted core |
+| wakeup_done_cycles | fast_cold | 1 | 128 cycles | 128 to 128 cycles | 0 | extracted core |
+| wakeup_decisions | slow_cold | 1 | 100 % | >= 100 % | 0 | extracted core |
+| wakeup_decisions | slow_hot | 1 | 100 % | >= 100 % | 0 | extracted core |
+| wakeup_decisions | fast_cold | 1 | 100 % | >= 100 % | 0 | extracted core |
 
 <!-- end of results table -->
 
@@ -194,4 +322,4 @@ Each input presents about 150 fF with the clock low and the inputs equal (151 fF
 | Vcm 0.45 V | 12.61 dB | all right | 0.74 ns |
 | VDD 1.0 V | 12.33 dB | all right, and the function sequence 58 of 58 | 0.84 ns |
 
-**Decisions at the trip point.** The SR latch loads the latch's outputs differently in its two states, so a decision leans slightly away from the one before it. After a high decision the trip point lies about 0.25 mV higher than after a low one (slow_hot, Vcm 0.35 V, mismatch sample 2, extracted core), a negative hysteresis of the order of the input noise. Every trip point in this datasheet (offset, residual, drift and the model's offset) is taken with OUT low before the deciding edge (doc/notes/sr-latch-start.md).
+**Decisions at the trip point.** The SR latch's inputs are buffered, so the latch's outputs see the same load whichever state it holds, and a decision no longer leans away from the one before it. Before the buffers, the trip point after a high decision lay about 0.25 to 0.33 mV above that after a low one, and an input in between gave 0, 1, 0, 1 (doc/notes/sr-latch-input-buffers.md). The own row trip_alternation holds the decisions at 0.05 and 0.15 mV above the trip point steady at every corner. Every trip point in this datasheet is still taken with OUT low before the deciding edge (doc/notes/sr-latch-start.md).

@@ -22,4 +22,4 @@ Decisions with the clock running, the input held 0.05, 0.15 and 0.3 mV above the
 | NAND inputs on sn and rn | 010101010101 | 010101010101 | 111111111111 |
 | two inverters on each input | 111111111111 | 111111111111 | 111111111111 |
 
-The row trip_alternation of signoff/sikomp.toml holds the count of changes at zero at every corner on the extracted core.
+The row trip_alternation of signoff/sikomp.toml holds the count of changes at zero at every corner on the extracted core. It runs the first two levels for 8 cycles each, which showed the alternation above just as well.

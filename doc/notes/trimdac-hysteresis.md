@@ -33,7 +33,7 @@ For the kick, the input was held at the ct-low trip point with group 0 on and ct
 
 ## Layout
 
-The hysteresis units take the places of 16 bleed units in the array, and each half of a group is a point-reflected pair about the array centre. The dummy shares its switch's diffusion on the outer side: outer strip, the dummy's gate on a 0.15 um finger between contact heads, the shared strip, the switch's gate and the inner strip. The outer strip takes the out tap, and a Metal1 bar joins it to the shared strip across the dummy's gate.
+The hysteresis units take the places of 16 bleed units in the array, and each half of a group is a point-reflected pair about the array centre. The dummy shares its switch's diffusion on the outer side: outer strip, the dummy's gate on a 0.15 um finger between contact heads, the shared strip, the switch's gate and the inner strip. One Metal1 bar covers the out contacts of the switch and its dummy and carries the out via at its outer end (trimdac-output-junction.md).
 
 The dummy takes the other switch's control, whose track lies on the far side of its own switch's track, and the gate line in Metal1 is taken by the switches' stubs. Its gate head therefore goes up through Via1 and Via2 to a Metal3 wire that runs to that control's track. The two dummies of a unit use Metal3 at two depths so that their wires do not cross.
 

@@ -1,6 +1,6 @@
 # Output capacitance of the drawn trim DAC
 
-The preamp's outputs run across the whole DAC array, because every unit's switch pair and every bleed unit connects to them. Each gap between two sink columns carries one output, so each net has five spines: four shared gaps and one gap beside the split at the centre. A switch's outer strip or a bleed unit's drain reaches its spine through a Metal1 pad, Via1, a short Metal2 jog and Via2. The spines are on Metal3 and all run from the lowest tap of either net to the highest. Each net's bus crosses the middle of the array on Metal4 from its first spine to its last, and the pin is a label on the bus's right end. The pads keep 0.28 um from the vss strip of the sink beside them.
+The preamp's outputs run across the whole DAC array, because every unit's switch pair and every bleed unit connects to them. Each gap between two sink columns carries one output, so each net has five spines: four shared gaps and one gap beside the split at the centre. A switch's out contact or a bleed unit's drain reaches its spine through a Metal1 pad (a bar shared with its dummy in a hysteresis cell), Via1, a short Metal2 jog and Via2. The spines are on Metal3 and all run from the lowest tap of either net to the highest. Each net's bus crosses the middle of the array on Metal4 from its first spine to its last, and the pin is a label on the bus's right end. The pads keep 0.28 um from the vss strip of the sink beside them.
 
 ## History
 
@@ -17,7 +17,8 @@ Wiring capacitance from signoff extract of the trim DAC, every capacitor on the 
 | Metal2 tracks, buses above the array (64 bleed units) | 53.80 fF | 53.77 fF |
 | same array, spines on Metal3, buses on Metal4 above it | 49.98 fF | 49.83 fF |
 | hysteresis units with their dummies drawn apart, spines as above | 56.70 fF | 56.32 fF |
-| dummies in the switches' diffusion, buses in the array, pads off the vss strips (drawn now) | 50.42 fF | 49.76 fF |
+| dummies in the switches' diffusion, buses in the array, pads off the vss strips | 50.42 fF | 49.76 fF |
+| out Metal1 cut to one pad or bar a tap (drawn now, trimdac-output-junction.md) | 41.49 fF | 41.14 fF |
 
 The layer alone bought only 4 fF. In the kit's Magic extraction rules the fringe from a wire's edge to whatever lies below barely falls with height (35 aF/um on Metal2, 31 on Metal3, 29 on Metal4), and for a 0.2 um wire the fringe is most of its capacitance. What counts is the length. With the Via2s cut out of a copy, the spines and bus of each net came to about 25 fF, and the 104 taps of each net to the rest, about 0.24 fF a tap. A tap's largest share was the sidewall between its Metal1 pad and the sink's vss strip 0.18 um away. From the third row of the table, taken in turn, merging the dummies into their switches' diffusion and moving the buses into the array took 2.6 fF off outp, ending each bus at its last spine 1.5 fF, and moving the pads to 0.28 um 2.2 fF.
 
@@ -27,4 +28,4 @@ The remaining difference of 0.7 fF between the nets comes from the gaps at the a
 
 The first cut of the hysteresis units drew each dummy as a narrow device of its own beside its switch, joined to the switch's outer strip by a Metal1 bar. On the right-hand switch that bar ran 1.1 um along the unit's bridge at 0.18 um. With the spines on Metal3 but the buses still above the array, the outputs carried 56.7 fF, 3 fF more than before the move. The dummy now shares its switch's diffusion (hysteresis units in trimdac-hysteresis.md), the buses cross the middle of the array, and the pads keep clear of the vss strips, which gave the last row of the table.
 
-The recovery bench has not been rerun on the new block. The 3.4 fF taken off each output is small against the 71 fF that the extracted DAC adds, so we do not expect the hot corners' settling figure to move much.
+The recovery bench was then rerun on the block with the hysteresis cells and found it slower than the old block, mostly because of the junction that the extraction gives the dummies, not the wiring. trimdac-output-junction.md has the runs and the Metal1 cut that followed.
