@@ -200,7 +200,7 @@ and running schematic and extracted cases. Both are below.
        first moved 7.6 mV the wrong way (1.9 mV at the input) when ct stepped at the trip
        point; with them they do not (doc/notes/trimdac-hysteresis.md).
      - single_edge at slow_cold, slow_hot and fast_cold for HYST 1 to 3
-       (benches/single_edge.py).
+       (benches/hysteresis.py).
    * - MODE set to continuous after a clocked search, with HYST 1 and no CAL: the groups switch
        on about the clocked trip point, which differs from the continuous one by the paths'
        offsets, so the band can miss zero.
@@ -259,3 +259,45 @@ and running schematic and extracted cases. Both are below.
      - low
      - Comments corrected; benches/supply.py and the datasheet say what the figure leaves out.
      - Read against the figures of the gain bench and the sizing script.
+
+A reviewer with no part in the continuous mode then read the design as built against the plan
+(the output select's cton, the CT amp's replica tail bias, the SR latch buffers, the hysteresis
+units, the bias switches, the route loads and the logic), by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - A MODE change during a calibration restarts the search in the new mode. Firmware that
+       sets MODE at edge 30 and already connects a +20 mV signal gets DONE at edge 87 with a
+       code about 15 steps off, and the hysteresis centred there.
+     - medium
+     - The restart is kept, because a register write of MODE and CAL together may reach the
+       two synchronizers a cycle apart. The datasheet says that a MODE change during a search
+       restarts it and that the inputs stay shorted until DONE. Restarting only while bit 5
+       is on trial, and abandoning later, would follow the plan more closely; not done.
+     - The logic bench (MODE changed in mid-search, DONE 57 edges later).
+   * - After EN rises with the clock stopped early, the hysteresis stays off until 128 edges
+       have passed, so a slow input near the threshold can give several OUT edges.
+     - low
+     - The datasheet says that CLK must run until DONE after EN rises before OUT and the
+       hysteresis are relied on.
+     - The logic bench (EN with CLK stopped); wakeup_decisions.
+   * - With CLK stopped high, EN low or MODE high leaves the latch clock high until CLK next
+       falls, so the evaluated latch loads the preamp with up to 40 fF instead of 9.5 fF.
+     - low
+     - The datasheet says that the latch clock is held low from the next low phase of CLK.
+     - None: a documented behaviour of the clock gate.
+   * - The top's estimated route loads are ground capacitance only. ct routed beside outn for
+       20 um couples about 1 fF and would kick outn by about 3 mV (0.75 mV at the input) when
+       ct flips, against a half band of 2.2 mV at HYST 1.
+     - low
+     - ct and the group lines must be routed away from outp and outn, or equally beside both,
+       when the top is drawn.
+     - Not covered yet: single_edge at slow_cold with 1 fF from ct to outn added to the top
+       reached no operating point in ngspice with a group enabled, where the same deck without it
+       passes, so the coupling waits for the drawn top.

@@ -76,6 +76,15 @@ def gain_plot(data):
     save(figure, "plot-gain-vcm.png")
 
 
+def overdrive_axis(axes, table, label):
+    """A logarithmic overdrive axis with a plain tick at each overdrive run."""
+    axes.set_xscale("log")
+    axes.set_xticks(sorted({float(r["overdrive_mv"]) for r in table}))
+    axes.xaxis.set_major_formatter(ScalarFormatter())
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel(label)
+
+
 def delay_plot(data):
     figure, axes = plt.subplots(figsize=SIZE)
     table = rows(data / "delay_vs_overdrive.csv")
@@ -86,11 +95,7 @@ def delay_plot(data):
                             if r["corner"] == corner and r["edge"] == edge)
             axes.plot(*zip(*points), style, marker="o", markersize=3, color=COLOURS.get(corner),
                       label=f"{corner}, OUT {'rising' if edge == 'rise' else 'falling'}")
-    axes.set_xscale("log")
-    axes.set_xticks(sorted({float(r["overdrive_mv"]) for r in table}))
-    axes.xaxis.set_major_formatter(ScalarFormatter())
-    axes.xaxis.set_minor_formatter(NullFormatter())
-    axes.set_xlabel("Overdrive about the trip point (mV)")
+    overdrive_axis(axes, table, "Overdrive about the trip point (mV)")
     axes.set_ylabel("Decision delay, CLK to OUT (ns)")
     axes.set_title("Decision delay against overdrive, Vcm 0.25 V, trim code 32", fontsize=10)
     axes.set_ylim(bottom=0)
@@ -170,11 +175,7 @@ def ct_delay_plot(path):
         points = sorted((float(r["overdrive_mv"]), float(r["delay_ns"])) for r in table
                         if r["corner"] == corner and r["delay_ns"])
         axes.plot(*zip(*points), marker="o", markersize=3, color=COLOURS.get(corner), label=corner)
-    axes.set_xscale("log")
-    axes.set_xticks(sorted({float(r["overdrive_mv"]) for r in table}))
-    axes.xaxis.set_major_formatter(ScalarFormatter())
-    axes.xaxis.set_minor_formatter(NullFormatter())
-    axes.set_xlabel("Overdrive after 100 mV of the other sign (mV)")
+    overdrive_axis(axes, table, "Overdrive after 100 mV of the other sign (mV)")
     axes.set_ylabel("Delay, input step to OUT (ns)")
     axes.set_title("Continuous mode: delay against overdrive, Vcm 0.25 V, trim code 32", fontsize=10)
     axes.set_ylim(bottom=0)

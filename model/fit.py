@@ -117,18 +117,25 @@ def control(vdd, max_step="100p"):
 _VALUE = re.compile(r"^model_(\w+?)_(v|a|x) = (\S+)\s*$", re.M)
 
 
-def readings(log):
+DC_WANTED = ["trip_plus", "trip_minus", "trip_preamp", "swing"] + [f"null_{b}" for b in range(BITS + 1)]
+
+
+def dc_readings(log, wanted=DC_WANTED):
     """The block runs' printed values by name, each printed exactly once and a number."""
     found = {}
     for name, _, text in _VALUE.findall(log):
         if name in found:
             raise ValueError(f"model_{name} printed twice")
         found[name] = float(text)
-    wanted = ["trip_plus", "trip_minus", "trip_preamp", "swing", "gain_1k", "share_dc"]
-    wanted += [f"null_{b}" for b in range(BITS + 1)]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise ValueError(f"block runs printed no {', '.join(missing)}")
+    return found
+
+
+def readings(log):
+    """The block runs' values, with the clocked trip points at the reset code and the share code."""
+    found = dc_readings(log, DC_WANTED + ["gain_1k", "share_dc"])
     offset, at_end = trip.parse(log, prefix="model_offset")
     if at_end:
         raise ValueError("the trip point at the reset code lies at an end of its window")
@@ -140,22 +147,6 @@ def readings(log):
     return found
 
 
-DC_WANTED = ["trip_plus", "trip_minus", "trip_preamp", "swing"] + [f"null_{b}" for b in range(BITS + 1)]
-
-
-def dc_readings(log):
-    """The DC block runs' values by name, each printed exactly once and a number."""
-    found = {}
-    for name, _, text in _VALUE.findall(log):
-        if name in found:
-            raise ValueError(f"model_{name} printed twice")
-        found[name] = float(text)
-    missing = [name for name in DC_WANTED if name not in found]
-    if missing:
-        raise ValueError(f"block runs printed no {', '.join(missing)}")
-    return found
-
-
 def dc_weights(values):
     """gm_in and the bit and half currents from the DC block runs, as Parameters with no offset."""
     shift = values["trip_plus"] - values["trip_minus"]
@@ -164,6 +155,7 @@ def dc_weights(values):
     currents = []
     for bit in range(BITS + 1):
         _, _, sign = switched(bit)
+        # switching a part on from the reset state is nulled by a negative current, switching bit 5 off by a positive one
         currents.append(-values[f"null_{bit}"] if sign < 0 else values[f"null_{bit}"])
     if min(currents) <= 0:
         raise ValueError(f"a bit steers no current or the wrong way: {currents}")
@@ -173,27 +165,16 @@ def dc_weights(values):
 
 def parameters(values, frequency_hz, density):
     """Parameters from the readings and the output noise spectrum."""
-    shift = values["trip_plus"] - values["trip_minus"]
-    if not shift < 0:
-        raise ValueError(f"a test current steered like a higher code must lower the trip point, not move it {shift:+.3g} V")
-    gm_in = GM_TEST_A / -shift
-    currents = []
-    for bit in range(BITS + 1):
-        _, _, sign = switched(bit)
-        # switching a part on from the reset state is nulled by a negative current, switching bit 5 off by a positive one
-        currents.append(-values[f"null_{bit}"] if sign < 0 else values[f"null_{bit}"])
-    if min(currents) <= 0:
-        raise ValueError(f"a bit steers no current or the wrong way: {currents}")
+    weights = dc_weights(values)
+    gm_in, half = weights.gm_in_s, weights.half_current_a
     gain = gm_in * values["swing"] / GM_TEST_A
     sigma_n = noise.input_referred(frequency_hz, density, values["gain_1k"])
-    dc_weights = Parameters(offset_v=values["offset"], gm_in_s=gm_in, bit_currents_a=tuple(currents[:BITS]),
-                            half_current_a=currents[BITS])
-    share = (values["share"] - values["offset"]) / dc_shift(dc_weights, SHARE_CODE, 1)
+    share = (values["share"] - values["offset"]) / dc_shift(weights, SHARE_CODE, 1)
     if not 0 < share < 2:
         raise ValueError(f"the trip point moved {share:.3g} times the DC weights from code {RESET_CODE} to {SHARE_CODE}")
-    return Parameters(offset_v=values["offset"], gm_in_s=gm_in, bit_currents_a=tuple(currents[:BITS]),
-                      half_current_a=currents[BITS], sigma_n_v=sigma_n,
-                      latch_term_v=values["offset"] - (values["trip_preamp"] - currents[BITS] / gm_in), gain=gain,
+    return Parameters(offset_v=values["offset"], gm_in_s=gm_in, bit_currents_a=weights.bit_currents_a,
+                      half_current_a=half, sigma_n_v=sigma_n,
+                      latch_term_v=values["offset"] - (values["trip_preamp"] - half / gm_in), gain=gain,
                       clocked_share=share)
 
 

@@ -133,3 +133,19 @@ def test_half_point_refuses_a_ramp_that_never_crosses_or_runs_down():
         ramp_residual.half_point([0.3, 0.2, 0.1], [False, True, True])
     with pytest.raises(ValueError):
         ramp_residual.half_point([0.1, 0.2], [False])
+
+
+def test_crossing_input_reads_the_ramp_at_each_crossing():
+    from benches import hysteresis
+    points = [(0.0, -3e-3), (1e-6, 0.0), (3e-6, 2e-3), (4e-6, -2e-3)]
+    time = np.linspace(0, 4e-6, 4001)
+    vin = np.interp(time, [p for p, _ in points], [v for _, v in points])
+    # a loop with thresholds at +1 mV rising and -1 mV falling
+    state, ct = False, []
+    for v in vin:
+        state = v > 1e-3 if not state else v > -1e-3
+        ct.append(1.2 if state else 0.0)
+    rise = hysteresis.crossing_input(time, ct, 0.6, points, rising=True)
+    fall = hysteresis.crossing_input(time, ct, 0.6, points, rising=False, after_s=rise[1])
+    assert rise[0] == pytest.approx(1e-3, abs=2e-5) and fall[0] == pytest.approx(-1e-3, abs=2e-5)
+    assert hysteresis.crossing_input(time, np.zeros_like(time), 0.6, points, rising=True) is None

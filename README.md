@@ -23,40 +23,74 @@ The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diod
 
 ## Results
 
-The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit be2d371 on 2026-12-26, 27.0 minutes on 8 cores. The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp and SR latch are schematics, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. In this run all four configurations gave SIGNOFF PASS, and signoff/pending is empty.
+The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, the modes, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit b3075c4 on 2026-12-26 (71 minutes on 8 cores, doc/notes/ci-time.md), with the rows of the hysteresis bench from `signoff sim signoff/sikomp.toml hysteresis` on the working tree after that bench moved from DC sweeps to slow ramps, because the DC sweep failed at slow_cold in that run (doc/notes/hysteresis-bench.md). The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp, SR latch, CT amp and output select are schematics with estimated wire loads, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. In that run the preamp, latch and trim DAC configurations gave SIGNOFF PASS, and sikomp failed only on the hysteresis rows at slow_cold and on the planted fault aimed at them, which the ramps mend. signoff/pending lists the recovery target that the extracted core still misses and the crossings not yet rerun.
+
+Rows of the specification (locked):
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
-| function_typical, function_corners | 100 % | 100 % | all five corners | met |
-| offset_untrimmed | within +-25 mV | -3.11 mV | slow_hot, Vcm 0.15 V, sample 15 | met |
-| trim_range | at least 25 mV | 34.35 mV | fast_cold, Vcm 0.35 V | met |
-| residual_offset | within +-1.5 mV | 0.80 mV | slow_hot, Vcm 0.35 V | met |
-| calibration_cycles | at most 64 | 57 | every run | met |
-| model_agreement | at most 0.8 mV | 0.052 mV | slow_cold, Vcm 0.35 V, sample 1 | met |
-| decision_delay | at most 4 ns | 0.99 ns | slow_hot, Vcm 0.35 V | met |
-| decision_delay_typical (stretch) | at most 2 ns | 0.74 ns | typical | met |
-| preamp_gain | 10 to 14 dB | 11.03 and 12.99 dB | skewed_hot 0.15 V, slow_cold 0.35 V | met |
-| input_noise (estimate) | at most 400 uV | 175 uV | skewed_hot, Vcm 0.15 V | met |
-| supply_current | at most 200 uA | 86.3 uA | typical | met |
-| offset_drift (stretch) | at most 1 mV | 0.23 mV | typical, sample 2 of 3 | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | met |
-| flow_routing, flow_slack_slow, flow_slack_fast | 0, >= 0, >= 0 ns | 0, 0.23 ns, 0.09 ns | routed logic | met |
-| recovery_decisions (own row) | 100 % | 100 % | every corner | met |
-| recovery_settling (own stretch row) | at most 20 % | 58.4 % | skewed_hot, Vcm 0.35 V | missed, stretch |
+| function_typical | at least 100 % | 100 % | typical | met |
+| function_corners | at least 100 % | 100 % | every run | met |
+| offset_untrimmed | within +-25 mV | -2.625 mV | slow_hot, Vcm 0.15 V, sample 6 | met |
+| trim_range | at least 25 mV | 34.25 mV | fast_cold, Vcm 0.35 V, sample 14 | met |
+| residual_offset | within +-1.5 mV | -0.5273 mV | slow_cold, Vcm 0.15 V, sample 2 | met |
+| calibration_cycles | at most 64 cycles | 57 cycles | every run | met |
+| model_agreement | at most 0.8 mV | 0.0446 mV | fast_cold, Vcm 0.15 V, sample 1 | met |
+| decision_delay | at most 4 ns | 1.497 ns | slow_hot, Vcm 0.35 V | met |
+| decision_delay_typical (stretch) | at most 2 ns | 1.049 ns | typical | met |
+| preamp_gain | within 10 to 14 dB | 12.99 dB | slow_cold, Vcm 0.35 V | met |
+| input_noise | at most 400 uV | 161.9 uV | skewed_hot, Vcm 0.15 V | met |
+| supply_current | at most 200 uA | 107.8 uA | typical | met |
+| offset_drift (stretch) | at most 1 mV | 0.2734 mV | typical, sample 1 | met |
+| logic_bench | at most 0 | 0 | RTL | met |
+| logic_reset | at most 0 | 0 | RTL | met |
+| flow_routing | at most 0 | 0 | routed logic, own Liberty corners | met |
+| flow_slack_slow | at least 0 ns | 0.2728 ns | routed logic, own Liberty corners | met |
+| flow_slack_fast | at least 0 ns | 0.108 ns | routed logic, own Liberty corners | met |
 
-Every trip search starts with the SR latch held low, because from its metastable operating point it moved single decisions by up to 2.5 mV (doc/notes/sr-latch-start.md). The settling row is the plan's recovery target. Every first decision after a large input is right, but the drawn trim DAC adds about 70 fF to each preamp output, and at the hot corners the clamped output sits deepest (doc/notes/trimdac-output-wiring.md). The offset_drift samples needed little trim, so a part with more offset is expected to drift more (doc/datasheet.md, special cases).
+Own rows of the clocked mode, the continuous mode, the hysteresis and the power-down:
+
+| Row | Limit | Worst result | Where | Status |
+|---|---|---|---|---|
+| recovery_decisions | at least 100 % | 100 % | every run | met |
+| recovery_settling (stretch) | at most 20 % | 86.77 % | skewed_hot, Vcm 0.35 V | missed, stretch |
+| trip_alternation | at most 0 | 0 | every run | met |
+| decision_delay_skewed | at most 4 ns | 1.604 ns | skewed_hot, Vcm 0.35 V | met |
+| gain_trip | at least 10 dB | 10.76 dB | skewed_hot, Vcm 0.15 V | met |
+| residual_offset_forced | within +-1.5 mV | -0.6054 mV | slow_hot, -15 mV held | met |
+| model_agreement_forced | at most 0.8 mV | 0.0758 mV | skewed_hot, -15 mV held | met |
+| ct_function | at least 100 % | 100 % | every run | met |
+| ct_residual | within +-1.5 mV | -0.71 mV | skewed_hot, -15 mV held, sample 2 | met |
+| ct_calibration_cycles | at most 64 cycles | 57 cycles | every run | met |
+| ct_delay | at most 50 ns | 17.11 ns | slow_hot, 15 mV held, sample 1 | met |
+| ct_delay_typical (stretch) | at most 30 ns | 15.54 ns | typical, 15 mV held, sample 2 | met |
+| hysteresis_width_1 | within 3.9 to 6.5 mV | 6.015 mV | slow_hot | met |
+| hysteresis_width_2 | within 7.8 to 13 mV | 8.783 mV | fast_cold | met |
+| hysteresis_width_3 | within 15.6 to 26 mV | 17.53 mV | fast_cold | met |
+| hysteresis_centre | within +-1 mV | -0.0118 mV | typical | met |
+| model_hysteresis | at most 10 % | 1.566 % | slow_cold | met |
+| single_edge | exactly 1 | 1 | every run | met |
+| ct_supply | at most 70 uA | 59.88 uA | typical | met |
+| ct_noise | at most 400 uV | 160.5 uV | skewed_hot, Vcm 0.15 V | met |
+| powerdown_current | at most 100 nA | 10.23 nA | typical | met |
+| powerdown_current_corners (stretch) | at most 100 nA | 78.5 nA | skewed_hot | met |
+| wakeup_residual | within +-1.5 mV | -0.41 mV | slow_hot | met |
+| wakeup_done_cycles | exactly 128 cycles | 128 cycles | every run | met |
+| wakeup_decisions | at least 100 % | 100 % | every run | met |
+
+The continuous rows run on two mismatch samples with +-15 mV held at the inputs through the calibration, so the search ends near codes 20 and 44. The wake-up rows run in the continuous mode, where the 128-cycle wait costs a fraction of a clocked one, and the bias and the count are the same in both modes. The settling row is the plan's recovery target: every first decision after a large input is right, but the extracted trim DAC's output capacitance keeps the hot corners far from 20% (doc/attempts/recovery_settling.md). The offset_drift samples needed little trim, so a part with more offset is expected to drift more (doc/datasheet.md, special cases).
 
 ### Drawn blocks
 
-Each drawn block has its own configuration of kind analog, signed off on its extracted netlist with the other blocks as schematics. All three gave SIGNOFF PASS in the same run.
+Each drawn block has its own configuration of kind analog, signed off on its extracted netlist with the other blocks as schematics. The preamp and the latch gave SIGNOFF PASS in the run of b3075c4, and the trim DAC in `signoff run signoff/trimdac.toml` on the same layout, which that run did not reach after the sikomp configuration failed.
 
 | Block | Configuration | DRC | LVS | Row on the extracted block | Area | Wiring |
 |---|---|---|---|---|---|---|
 | preamp | signoff/preamp.toml | 0 errors | match | gain 11.03 to 12.99 dB, five corners | 1,236 um2 (38.0 x 32.5 um) | 114 fF |
 | latch | signoff/latch.toml | 0 errors | match | decision delay 0.95 to 1.02 ns at slow_cold and slow_hot | 115 um2 (8.9 x 13.0 um) | 13.7 fF |
-| trimdac | signoff/trimdac.toml | 0 errors | match | reach 34.81 to 48.69 mV, four corners (no mismatch) | 6,444 um2 (92.2 x 69.9 um) | 1,052 fF |
+| trimdac | signoff/trimdac.toml | 0 errors | match | reach 34.81 to 48.69 mV, four corners (no mismatch) | 6,877 um2 (94.0 x 73.1 um) | 1,516 fF |
 
-The preamp's input pair is a common-centroid row of two-finger units (ABBAABBAABBA) with a dummy at each end, in one n-well on the tail, and each load sits in its own n-well on its output, mirrored about the pair's centre. The latch is drawn as one half mirrored about the clock on the axis. The trim DAC is one array of 128 sinks in a ring of dummies, with the MSB's units, the bleed units and bits 4 to 1 placed in point-reflected pairs about the array centre and each unit's switch pair beside its sink. Pictures are in doc/layout-preamp.png, doc/layout-latch.png and doc/layout-trimdac.png (`make pictures`). Our own rule script (`make rules`) measured LU.b at 4.0 um in the latch and 2.7 um in the trim DAC (the preamp has no N+ area outside a well) and found no wide-metal spacing fault.
+The preamp's input pair is a common-centroid row of two-finger units (ABBAABBAABBA) with a dummy at each end, in one n-well on the tail, and each load sits in its own n-well on its output, mirrored about the pair's centre. The latch is drawn as one half mirrored about the clock on the axis. The trim DAC is one array of 128 sinks in a ring of dummies, with the MSB's units, the bleed units, the three hysteresis groups and bits 4 to 1 placed in point-reflected pairs about the array centre and each unit's switch pair beside its sink. Each hysteresis switch shares its diffusion with its half-size dummy, and the output spines run on Metal3 with buses on Metal4 across the array. Pictures are in doc/layout-preamp.png, doc/layout-latch.png and doc/layout-trimdac.png (`make pictures`). Our own rule script (`make rules`) measured LU.b at 4.0 um in the latch and 2.7 um in the trim DAC (the preamp has no N+ area outside a well) and found no wide-metal spacing fault.
 
 Planted faults, each a patch that signoff applies to a copy of the project:
 

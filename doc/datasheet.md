@@ -50,7 +50,7 @@ OUT is high when INP is above INN plus the residual offset. The decision taken a
 | 5 mV | 0.73 ns | 0.97 ns |
 | 100 mV | 0.42 ns | 0.57 ns |
 
-These are the worse of the rising and falling decisions (falling is about 0.1 ns slower) from the characterisation runs of the clocked design before the continuous mode (extracted core, Vcm 0.25 V, `make datasheet-plots` of commit be2d371). The SR latch's input buffers and the output select have since added about 0.4 to 0.6 ns: in sign-off the decision at 5 mV takes 1.43 to 1.49 ns at slow_cold and slow_hot (decision_delay) and 1.05 ns at typical. The slowest decision of all corners is at slow NMOS with fast PMOS, 85 C and 1.08 V: 1.59 to 1.60 ns (own row decision_delay_skewed). The plot below is from the same earlier runs.
+These are the worse of the rising and falling decisions (falling is about 0.1 ns slower) from the characterisation runs of the clocked design before the continuous mode (extracted core, Vcm 0.25 V, `make datasheet-plots` of commit be2d371). The SR latch's input buffers and the output select have since added about 0.4 to 0.6 ns: in sign-off the decision at 5 mV takes 1.43 to 1.50 ns at slow_cold and slow_hot (decision_delay) and 1.05 ns at typical. The slowest decision of all corners is at slow NMOS with fast PMOS, 85 C and 1.08 V: 1.60 ns (own row decision_delay_skewed). The plot below is from the same earlier runs.
 
 ![Decision delay against overdrive](plot-delay-overdrive.png)
 
@@ -58,7 +58,7 @@ The preamp gain depends on the input common mode. Below 0.15 V the pair leaves s
 
 ![Preamp gain against common mode](plot-gain-vcm.png)
 
-The noise of the comparator, referred to the input, is 117 to 156 uV rms over the corners, and 116 to 155 uV in the continuous mode with the CT amp as a second load. This is an estimate from .noise of the preamp with the latch in precharge as its load, because ngspice has no periodic noise analysis.
+The noise of the comparator, referred to the input, is 122 to 162 uV rms over the corners, and 120 to 161 uV in the continuous mode with the CT amp as a second load. This is an estimate from .noise of the preamp with the latch in precharge as its load, because ngspice has no periodic noise analysis.
 
 ## Calibration
 
@@ -74,9 +74,9 @@ During calibration both inputs must be tied to the same node. The microcontrolle
 | | keep the inputs shorted until DONE rises | searches again, 57 cycles from CAL |
 | use | connect the signal | decides every rising edge |
 
-The residual offset after calibration is within -0.14 to 0.80 mV over every calibration run of sign-off (four corners, Vcm 0.15 and 0.35 V, two mismatch samples each). One trim step is about 1.3 mV at typical, so rounding leaves up to about half a step, plus the unevenness of the DAC's steps.
+The residual offset after calibration is within -0.53 to 0.45 mV over every calibration run of sign-off (four corners, Vcm 0.15 and 0.35 V, two mismatch samples each), and within -0.61 to 0.49 mV with +-15 mV held at the inputs through the calibration at every corner, where the search ends near codes 20 and 44 (own row residual_offset_forced). One trim step is about 1.3 mV at typical, so rounding leaves up to about half a step, plus the unevenness of the DAC's steps.
 
-The model of errors and noise gives the residual distribution over many parts, and the chance that a decision is wrong at a given overdrive once noise is counted. Its trip point at a code is the offset at the reset code plus the steered currents over gm_in, of which the clocked comparator sees 0.95 to 0.97 (doc/notes/model.md). Fitted on eight mismatch samples of the extracted core at typical, Vcm 0.25 V (`python3 -m model --corner typical --vcm 0.25 --samples 8 --netlists` on the extracted preamp, latch and trim DAC, 2026-12-26), it gave a residual of 0.39 mV rms and 1.20 mV at worst over 10,000 parts, none beyond 1.5 mV, with 150 uV rms of noise. A decision at 1 mV of overdrive is then wrong with a chance of 4e-3, at 1.26 mV of 2e-4, and at 2 mV of 6e-12. These figures come from the model, not from a transistor run. In sign-off (`.ci/run` of commit be2d371) the model agreed with the transistors on the residual within 0.052 mV at all 16 calibration conditions (model_agreement, at most 0.8 mV).
+The model of errors and noise gives the residual distribution over many parts, and the chance that a decision is wrong at a given overdrive once noise is counted. Its trip point at a code is the offset at the reset code plus the steered currents over gm_in, of which the clocked comparator sees 0.95 to 0.97 (doc/notes/model.md). Fitted on eight mismatch samples of the extracted core at typical, Vcm 0.25 V (`python3 -m model --corner typical --vcm 0.25 --samples 8 --netlists` on the extracted preamp, latch and trim DAC, 2026-12-26), it gave a residual of 0.39 mV rms and 1.20 mV at worst over 10,000 parts, none beyond 1.5 mV, with 150 uV rms of noise. A decision at 1 mV of overdrive is then wrong with a chance of 4e-3, at 1.26 mV of 2e-4, and at 2 mV of 6e-12. These figures come from the model, not from a transistor run. In sign-off (`.ci/run` of commit b3075c4) the model agreed with the transistors on the residual within 0.045 mV at all 16 calibration conditions (model_agreement, at most 0.8 mV), and within 0.076 mV with +-15 mV held, where it must predict the trip point from its bit weights over a dozen codes (model_agreement_forced).
 
 ![Residual offset after calibration, model](plot-model-residual.png)
 
@@ -86,7 +86,7 @@ The model of errors and noise gives the residual distribution over many parts, a
 
 With MODE high the latch clock is held low, so the StrongARM rests in precharge, and OUT follows the CT amp. The CT amp is an NMOS pair on its own 2 uA tail with PMOS diode loads, a folded output branch and three inverters, the first two starved from the bias. It runs only while MODE and EN are both high. Its own offset, referred through the preamp's gain of 4, is a few tenths of a millivolt and differs from the latch's, so the comparator must be calibrated in the mode it is used in: the logic runs the same search on the continuous path's decisions, sampled through a two-flop synchronizer. It takes three votes a bit, the first 100 ns after the trial code, and finishes in 57 cycles as in the clocked mode.
 
-A change of MODE clears DONE and the hysteresis, and the microcontroller must then start a calibration with CAL, with the inputs shorted as for any calibration. Until DONE rises again the trim code is that of the other mode, and OUT may be off by the difference of the two paths' offsets. CLK must run during the search and may then stop: the continuous mode decides and holds its hysteresis with the clock stopped.
+A change of MODE after DONE clears DONE and the hysteresis, and the microcontroller must then start a calibration with CAL, with the inputs shorted as for any calibration. Until DONE rises again the trim code is that of the other mode, and OUT may be off by the difference of the two paths' offsets. A change of MODE during a search restarts the search in the new mode, 57 cycles from the change, because a register write of MODE and CAL together may reach the logic a cycle apart. Keep the inputs shorted until DONE rises whenever MODE changes during a calibration. CLK must run during the search and may then stop: the continuous mode decides and holds its hysteresis with the clock stopped.
 
 The delay from an input step to OUT grows as the overdrive falls. After 100 mV of the other sign, 10 mV takes 13 to 17 ns and 1 mV 26 to 35 ns over the sign-off corners (make ct-delay, doc/ct-delay.md, extracted core with nominal devices, trim at the reset code):
 
@@ -94,19 +94,19 @@ The delay from an input step to OUT grows as the overdrive falls. After 100 mV o
 
 ### Hysteresis
 
-HYST selects 0, 4, 8 or 16 trim units that move, once DONE is high, from a balanced split between the preamp outputs to the output that reinforces OUT. The two thresholds then lie half the width either side of the calibrated trip point, and the width is 4, 8 or 16 trim steps. The step, and so the width, follows the trim DAC's unit current over gm_in and is largest when hot. Widths and centres at every corner in sign-off, by DC sweeps up and down at the reset code (benches/hysteresis.py, extracted core, nominal devices):
+HYST selects 0, 4, 8 or 16 trim units that move, once DONE is high, from a balanced split between the preamp outputs to the output that reinforces OUT. The two thresholds then lie half the width either side of the calibrated trip point, and the width is 4, 8 or 16 trim steps. The step, and so the width, follows the trim DAC's unit current over gm_in and is largest when hot. Widths and centres at every corner in sign-off, from slow ramps through each threshold at the reset code (benches/hysteresis.py, extracted core, nominal devices):
 
 <!-- hysteresis table: written by doc/results.py -->
 
-Generated by doc/results.py from a signoff run of signoff/sikomp.toml on the working tree before the trim DAC's output Metal1 was cut, 2026-12-26.
+Generated by doc/results.py from `.ci/run` on a clean clone of commit b3075c4, 2026-12-26, with the rows of the hysteresis bench (hysteresis widths and centre, model_hysteresis, single_edge, ct_supply) from `signoff sim signoff/sikomp.toml hysteresis` on the working tree after that bench moved from DC sweeps to slow ramps (doc/notes/hysteresis-bench.md).
 
 | Corner | HYST 1 (nominal 5.2 mV) | HYST 2 (nominal 10.4 mV) | HYST 3 (nominal 20.8 mV) | Centre against the trip point |
 |---|---|---|---|---|
-| typical | 5.1 mV | 10.4 mV | 20.8 mV | +0.05 mV |
-| slow_cold | 4.4 mV | 8.7 mV | 17.5 mV | -0.05 mV |
-| slow_hot | 5.9 mV | 11.9 mV | 23.9 mV | -0.05 mV |
-| fast_cold | 4.4 mV | 8.6 mV | 17.4 mV | +0.00 mV |
-| skewed_hot | 5.9 mV | 11.7 mV | 23.3 mV | +0.05 mV |
+| typical | 5.2 mV | 10.4 mV | 20.8 mV | -0.01 mV |
+| slow_cold | 4.4 mV | 8.8 mV | 17.6 mV | +0.01 mV |
+| slow_hot | 6.0 mV | 12.0 mV | 23.9 mV | +0.01 mV |
+| fast_cold | 4.4 mV | 8.8 mV | 17.5 mV | -0.00 mV |
+| skewed_hot | 5.9 mV | 11.7 mV | 23.4 mV | -0.01 mV |
 
 <!-- end of hysteresis table -->
 
@@ -114,9 +114,9 @@ A slow input (1 mV/us) through either threshold gives exactly one OUT edge with 
 
 ### Power-down and wake-up
 
-With EN low the bias pulls pbias to VDD and nbias to VSS, which turns off the preamp, the clamp, the trim DAC's sinks and the CT amp. The latch clock and OUT are held low and DONE falls, also with CLK stopped. The microcontroller turns IREF off as well. The logic keeps a finished code, and abandons a search that was running. The supply current is then about 10 nA at typical and 25 C, and up to about 80 nA at slow NMOS with fast PMOS and 85 C, almost all of it leakage (powerdown_current and powerdown_current_corners in the results table).
+With EN low the bias pulls pbias to VDD and nbias to VSS, which turns off the preamp, the clamp, the trim DAC's sinks and the CT amp. OUT is held low and DONE falls, also with CLK stopped, and the latch clock is held low from the next low phase of CLK (a clock stopped high keeps it high until then). The microcontroller turns IREF off as well. The logic keeps a finished code, and abandons a search that was running. The supply current is then about 10 nA at typical and 25 C, and up to about 80 nA at slow NMOS with fast PMOS and 85 C, almost all of it leakage (powerdown_current and powerdown_current_corners in the results table).
 
-When EN rises (with IREF), the bias lines start as at power-up and take up to 1.7 us to settle (Start-up below). The logic counts 128 rising edges of CLK from EN before it raises DONE with the kept code, or restarts the abandoned search, which then ends 182 edges after EN. CLK must run for the count. From the edge that raises DONE, 5 mV of either sign is decided right, and a search abandoned by EN low ends with a residual as small as that of a plain calibration (wakeup_decisions and wakeup_residual in the results table, continuous mode at slow_cold, slow_hot and fast_cold).
+When EN rises (with IREF), the bias lines start as at power-up and take up to about 2.4 us to settle to 1% after a full power-down, since pbias first slews from VDD (Start-up below). The logic counts 128 rising edges of CLK from EN before it raises DONE with the kept code, or restarts the abandoned search, which then ends 182 edges after EN. CLK must run for the count, and OUT and the hysteresis must not be relied on until DONE is high again: the group enables rise only with DONE, so a wake-up with the clock stopped early has no hysteresis. From the edge that raises DONE, 5 mV of either sign is decided right, and a search abandoned by EN low ends with a residual as small as that of a plain calibration (wakeup_decisions and wakeup_residual in the results table, continuous mode at slow_cold, slow_hot and fast_cold).
 
 ## Start-up
 
@@ -136,7 +136,7 @@ Every row of the specification and the project's own rows, at every corner that 
 
 <!-- results table: written by doc/results.py -->
 
-Generated by doc/results.py from a signoff run of signoff/sikomp.toml on the working tree before the trim DAC's output Metal1 was cut, 2026-12-26. A negative margin is a miss.
+Generated by doc/results.py from `.ci/run` on a clean clone of commit b3075c4, 2026-12-26, with the rows of the hysteresis bench (hysteresis widths and centre, model_hysteresis, single_edge, ct_supply) from `signoff sim signoff/sikomp.toml hysteresis` on the working tree after that bench moved from DC sweeps to slow ramps (doc/notes/hysteresis-bench.md). A negative margin is a miss.
 
 | Row | Corner | Runs | Result | Limit | Worst margin | Netlist |
 |---|---|---|---|---|---|---|
@@ -146,40 +146,40 @@ Generated by doc/results.py from a signoff run of signoff/sikomp.toml on the wor
 | function_corners | slow_hot | 1 | 100 % | >= 100 % | 0 | extracted core |
 | function_corners | fast_cold | 1 | 100 % | >= 100 % | 0 | extracted core |
 | function_corners | skewed_hot | 1 | 100 % | >= 100 % | 0 | extracted core |
-| offset_untrimmed | typical | 40 | -2.486 to 1.304 mV | -25 to 25 mV | 22.51 | extracted core |
-| offset_untrimmed | slow_cold | 40 | -2.429 to 1.326 mV | -25 to 25 mV | 22.57 | extracted core |
-| offset_untrimmed | slow_hot | 40 | -2.555 to 1.71 mV | -25 to 25 mV | 22.44 | extracted core |
-| offset_untrimmed | fast_cold | 40 | -2.041 to 1.388 mV | -25 to 25 mV | 22.96 | extracted core |
-| trim_range | typical | 40 | 41.06 to 43.21 mV | >= 25 mV | 16.06 | extracted core |
-| trim_range | slow_cold | 40 | 34.57 to 36.49 mV | >= 25 mV | 9.572 | extracted core |
-| trim_range | slow_hot | 40 | 47.36 to 49.47 mV | >= 25 mV | 22.36 | extracted core |
-| trim_range | fast_cold | 40 | 34.34 to 36.56 mV | >= 25 mV | 9.342 | extracted core |
-| residual_offset | typical | 4 | -0.293 to 0.2539 mV | -1.5 to 1.5 mV | 1.207 | extracted core |
-| residual_offset | slow_cold | 4 | -0.0195 to 0.4883 mV | -1.5 to 1.5 mV | 1.012 | extracted core |
-| residual_offset | slow_hot | 4 | 0.0977 to 0.6055 mV | -1.5 to 1.5 mV | 0.8945 | extracted core |
-| residual_offset | fast_cold | 4 | -0.3711 to -0.0977 mV | -1.5 to 1.5 mV | 1.129 | extracted core |
+| offset_untrimmed | typical | 40 | -2.585 to 1.305 mV | -25 to 25 mV | 22.41 | extracted core |
+| offset_untrimmed | slow_cold | 40 | -2.568 to 1.324 mV | -25 to 25 mV | 22.43 | extracted core |
+| offset_untrimmed | slow_hot | 40 | -2.625 to 1.683 mV | -25 to 25 mV | 22.37 | extracted core |
+| offset_untrimmed | fast_cold | 40 | -2.541 to 1.307 mV | -25 to 25 mV | 22.46 | extracted core |
+| trim_range | typical | 40 | 40.95 to 42.91 mV | >= 25 mV | 15.95 | extracted core |
+| trim_range | slow_cold | 40 | 34.47 to 36.19 mV | >= 25 mV | 9.471 | extracted core |
+| trim_range | slow_hot | 40 | 47.25 to 49.18 mV | >= 25 mV | 22.25 | extracted core |
+| trim_range | fast_cold | 40 | 34.25 to 36.26 mV | >= 25 mV | 9.249 | extracted core |
+| residual_offset | typical | 4 | -0.1758 to 0.1367 mV | -1.5 to 1.5 mV | 1.324 | extracted core |
+| residual_offset | slow_cold | 4 | -0.5273 to 0.4492 mV | -1.5 to 1.5 mV | 0.9727 | extracted core |
+| residual_offset | slow_hot | 4 | 0.2148 to 0.4492 mV | -1.5 to 1.5 mV | 1.051 | extracted core |
+| residual_offset | fast_cold | 4 | -0.2539 to -0.2148 mV | -1.5 to 1.5 mV | 1.246 | extracted core |
 | calibration_cycles | typical | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | calibration_cycles | slow_cold | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | calibration_cycles | slow_hot | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | calibration_cycles | fast_cold | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
-| model_agreement | typical | 4 | 0.0031 to 0.0301 mV | <= 0.8 mV | 0.7699 | extracted core |
-| model_agreement | slow_cold | 4 | 0.0067 to 0.0554 mV | <= 0.8 mV | 0.7446 | extracted core |
-| model_agreement | slow_hot | 4 | 0.0031 to 0.0048 mV | <= 0.8 mV | 0.7952 | extracted core |
-| model_agreement | fast_cold | 4 | 0.0046 to 0.0179 mV | <= 0.8 mV | 0.7821 | extracted core |
-| decision_delay | slow_cold | 2 | 1.427 to 1.444 ns | <= 4 ns | 2.556 | extracted core |
-| decision_delay | slow_hot | 2 | 1.487 to 1.494 ns | <= 4 ns | 2.506 | extracted core |
-| decision_delay_typical (stretch) | typical | 1 | 1.046 ns | <= 2 ns | 0.9539 | extracted core |
+| model_agreement | typical | 4 | 0.0013 to 0.0371 mV | <= 0.8 mV | 0.7629 | extracted core |
+| model_agreement | slow_cold | 4 | 0.003 to 0.0195 mV | <= 0.8 mV | 0.7805 | extracted core |
+| model_agreement | slow_hot | 4 | 0.0011 to 0.0113 mV | <= 0.8 mV | 0.7887 | extracted core |
+| model_agreement | fast_cold | 4 | 0.0001 to 0.0446 mV | <= 0.8 mV | 0.7554 | extracted core |
+| decision_delay | slow_cold | 2 | 1.432 to 1.45 ns | <= 4 ns | 2.55 | extracted core |
+| decision_delay | slow_hot | 2 | 1.49 to 1.497 ns | <= 4 ns | 2.503 | extracted core |
+| decision_delay_typical (stretch) | typical | 1 | 1.049 ns | <= 2 ns | 0.9513 | extracted core |
 | preamp_gain | typical | 2 | 11.46 to 12.37 dB | 10 to 14 dB | 1.458 | extracted core |
 | preamp_gain | slow_cold | 2 | 11.87 to 12.99 dB | 10 to 14 dB | 1.007 | extracted core |
 | preamp_gain | slow_hot | 2 | 11.38 to 12.47 dB | 10 to 14 dB | 1.382 | extracted core |
 | preamp_gain | fast_cold | 2 | 11.39 to 12.26 dB | 10 to 14 dB | 1.388 | extracted core |
 | preamp_gain | skewed_hot | 2 | 11.03 to 12.09 dB | 10 to 14 dB | 1.029 | extracted core |
-| input_noise | typical | 2 | 130.6 to 139.6 uV | <= 400 uV | 260.4 | extracted core |
-| input_noise | slow_cold | 2 | 119.2 to 129.9 uV | <= 400 uV | 270.1 | extracted core |
-| input_noise | slow_hot | 2 | 141.9 to 153.8 uV | <= 400 uV | 246.2 | extracted core |
-| input_noise | fast_cold | 2 | 117.3 to 124.9 uV | <= 400 uV | 275.1 | extracted core |
-| input_noise | skewed_hot | 2 | 143.9 to 155.7 uV | <= 400 uV | 244.3 | extracted core |
-| supply_current | typical | 1 | 107.8 uA | <= 200 uA | 92.24 | extracted core |
+| input_noise | typical | 2 | 135.6 to 145 uV | <= 400 uV | 255 | extracted core |
+| input_noise | slow_cold | 2 | 124.2 to 135.3 uV | <= 400 uV | 264.7 | extracted core |
+| input_noise | slow_hot | 2 | 147.7 to 160 uV | <= 400 uV | 240 | extracted core |
+| input_noise | fast_cold | 2 | 121.6 to 129.5 uV | <= 400 uV | 270.5 | extracted core |
+| input_noise | skewed_hot | 2 | 149.7 to 161.9 uV | <= 400 uV | 238.1 | extracted core |
+| supply_current | typical | 1 | 107.8 uA | <= 200 uA | 92.23 | extracted core |
 | offset_drift (stretch) | typical | 3 | 0.0391 to 0.2734 mV | <= 1 mV | 0.7266 | extracted core |
 | logic_bench | - | 1 | 0 | <= 0 | 0 | RTL, no corner |
 | logic_reset | - | 1 | 0 | <= 0 | 0 | RTL, no corner |
@@ -191,89 +191,89 @@ Generated by doc/results.py from a signoff run of signoff/sikomp.toml on the wor
 | recovery_decisions | slow_hot | 2 | 100 % | >= 100 % | 0 | extracted core |
 | recovery_decisions | fast_cold | 2 | 100 % | >= 100 % | 0 | extracted core |
 | recovery_decisions | skewed_hot | 2 | 100 % | >= 100 % | 0 | extracted core |
-| recovery_settling (stretch) | typical | 2 | 26.59 to 39.75 % | <= 20 % | -19.75 | extracted core |
-| recovery_settling (stretch) | slow_cold | 2 | 9.54 to 17.24 % | <= 20 % | 2.76 | extracted core |
-| recovery_settling (stretch) | slow_hot | 2 | 54.49 to 81.05 % | <= 20 % | -61.05 | extracted core |
-| recovery_settling (stretch) | fast_cold | 2 | 10.82 to 17.18 % | <= 20 % | 2.82 | extracted core |
-| recovery_settling (stretch) | skewed_hot | 2 | 66.68 to 101.6 % | <= 20 % | -81.61 | extracted core |
+| recovery_settling (stretch) | typical | 2 | 21.29 to 33.22 % | <= 20 % | -13.22 | extracted core |
+| recovery_settling (stretch) | slow_cold | 2 | 7.39 to 14.12 % | <= 20 % | 5.88 | extracted core |
+| recovery_settling (stretch) | slow_hot | 2 | 43.91 to 68.09 % | <= 20 % | -48.09 | extracted core |
+| recovery_settling (stretch) | fast_cold | 2 | 8.87 to 14.72 % | <= 20 % | 5.28 | extracted core |
+| recovery_settling (stretch) | skewed_hot | 2 | 54.91 to 86.77 % | <= 20 % | -66.77 | extracted core |
 | trip_alternation | typical | 1 | 0 | <= 0 | 0 | extracted core |
 | trip_alternation | slow_cold | 1 | 0 | <= 0 | 0 | extracted core |
 | trip_alternation | slow_hot | 1 | 0 | <= 0 | 0 | extracted core |
 | trip_alternation | fast_cold | 1 | 0 | <= 0 | 0 | extracted core |
 | trip_alternation | skewed_hot | 1 | 0 | <= 0 | 0 | extracted core |
-| decision_delay_skewed | skewed_hot | 2 | 1.594 to 1.601 ns | <= 4 ns | 2.399 | extracted core |
+| decision_delay_skewed | skewed_hot | 2 | 1.597 to 1.604 ns | <= 4 ns | 2.396 | extracted core |
 | gain_trip | typical | 2 | 11.13 to 12.02 dB | >= 10 dB | 1.127 | extracted core |
 | gain_trip | slow_cold | 2 | 11.45 to 12.51 dB | >= 10 dB | 1.452 | extracted core |
 | gain_trip | slow_hot | 2 | 11.13 to 12.2 dB | >= 10 dB | 1.126 | extracted core |
 | gain_trip | fast_cold | 2 | 10.96 to 11.78 dB | >= 10 dB | 0.96 | extracted core |
 | gain_trip | skewed_hot | 2 | 10.76 to 11.81 dB | >= 10 dB | 0.761 | extracted core |
-| residual_offset_forced | typical | 2 | 0.1759 to 0.4492 mV | -1.5 to 1.5 mV | 1.051 | extracted core |
-| residual_offset_forced | slow_cold | 2 | 0.2149 to 0.332 mV | -1.5 to 1.5 mV | 1.168 | extracted core |
-| residual_offset_forced | slow_hot | 2 | -0.6835 to -0.0977 mV | -1.5 to 1.5 mV | 0.8165 | extracted core |
-| residual_offset_forced | fast_cold | 2 | 0.0195 to 0.4493 mV | -1.5 to 1.5 mV | 1.051 | extracted core |
-| residual_offset_forced | skewed_hot | 2 | -0.3711 to -0.371 mV | -1.5 to 1.5 mV | 1.129 | extracted core |
-| model_agreement_forced | typical | 2 | 0.0189 to 0.0888 mV | <= 0.8 mV | 0.7112 | extracted core |
-| model_agreement_forced | slow_cold | 2 | 0.0112 to 0.0204 mV | <= 0.8 mV | 0.7796 | extracted core |
-| model_agreement_forced | slow_hot | 2 | 0.0317 to 0.0915 mV | <= 0.8 mV | 0.7085 | extracted core |
-| model_agreement_forced | fast_cold | 2 | 0.0068 to 0.0535 mV | <= 0.8 mV | 0.7465 | extracted core |
-| model_agreement_forced | skewed_hot | 2 | 0.0528 to 0.0758 mV | <= 0.8 mV | 0.7242 | extracted core |
+| residual_offset_forced | typical | 2 | 0.2149 to 0.371 mV | -1.5 to 1.5 mV | 1.129 | extracted core |
+| residual_offset_forced | slow_cold | 2 | 0.2929 to 0.293 mV | -1.5 to 1.5 mV | 1.207 | extracted core |
+| residual_offset_forced | slow_hot | 2 | -0.6054 to -0.1368 mV | -1.5 to 1.5 mV | 0.8946 | extracted core |
+| residual_offset_forced | fast_cold | 2 | -0.0586 to 0.4884 mV | -1.5 to 1.5 mV | 1.012 | extracted core |
+| residual_offset_forced | skewed_hot | 2 | -0.4102 to -0.332 mV | -1.5 to 1.5 mV | 1.09 | extracted core |
+| model_agreement_forced | typical | 2 | 0.0321 to 0.0522 mV | <= 0.8 mV | 0.7478 | extracted core |
+| model_agreement_forced | slow_cold | 2 | 0.0009 to 0.0161 mV | <= 0.8 mV | 0.7839 | extracted core |
+| model_agreement_forced | slow_hot | 2 | 0.0512 to 0.0662 mV | <= 0.8 mV | 0.7338 | extracted core |
+| model_agreement_forced | fast_cold | 2 | 0.0029 to 0.0165 mV | <= 0.8 mV | 0.7835 | extracted core |
+| model_agreement_forced | skewed_hot | 2 | 0.049 to 0.0758 mV | <= 0.8 mV | 0.7242 | extracted core |
 | ct_function | typical | 4 | 100 % | >= 100 % | 0 | extracted core |
 | ct_function | slow_cold | 4 | 100 % | >= 100 % | 0 | extracted core |
 | ct_function | slow_hot | 4 | 100 % | >= 100 % | 0 | extracted core |
 | ct_function | fast_cold | 4 | 100 % | >= 100 % | 0 | extracted core |
 | ct_function | skewed_hot | 4 | 100 % | >= 100 % | 0 | extracted core |
-| ct_residual | typical | 4 | -0.57 to -0.09 mV | -1.5 to 1.5 mV | 0.93 | extracted core |
-| ct_residual | slow_cold | 4 | 0.01 to 0.49 mV | -1.5 to 1.5 mV | 1.01 | extracted core |
-| ct_residual | slow_hot | 4 | -0.03 to 0.31 mV | -1.5 to 1.5 mV | 1.19 | extracted core |
-| ct_residual | fast_cold | 4 | -0.63 to 0.41 mV | -1.5 to 1.5 mV | 0.87 | extracted core |
-| ct_residual | skewed_hot | 4 | -0.37 to 0.6087 mV | -1.5 to 1.5 mV | 0.8913 | extracted core |
+| ct_residual | typical | 4 | -0.59 to 0.5299 mV | -1.5 to 1.5 mV | 0.91 | extracted core |
+| ct_residual | slow_cold | 4 | -0.01 to 0.39 mV | -1.5 to 1.5 mV | 1.11 | extracted core |
+| ct_residual | slow_hot | 4 | -0.37 to 0.49 mV | -1.5 to 1.5 mV | 1.01 | extracted core |
+| ct_residual | fast_cold | 4 | -0.03 to 0.33 mV | -1.5 to 1.5 mV | 1.17 | extracted core |
+| ct_residual | skewed_hot | 4 | -0.71 to 0.05 mV | -1.5 to 1.5 mV | 0.79 | extracted core |
 | ct_calibration_cycles | typical | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | ct_calibration_cycles | slow_cold | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | ct_calibration_cycles | slow_hot | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | ct_calibration_cycles | fast_cold | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
 | ct_calibration_cycles | skewed_hot | 4 | 57 cycles | <= 64 cycles | 7 | extracted core |
-| ct_delay | slow_cold | 4 | 12.12 to 13.48 ns | <= 50 ns | 36.52 | extracted core |
-| ct_delay | slow_hot | 4 | 16.78 to 17.75 ns | <= 50 ns | 32.25 | extracted core |
-| ct_delay_typical (stretch) | typical | 4 | 14.74 to 16.05 ns | <= 30 ns | 13.95 | extracted core |
-| hysteresis_width_1 | typical | 1 | 5.1 mV | 3.9 to 6.5 mV | 1.2 | extracted core |
-| hysteresis_width_1 | slow_cold | 1 | 4.4 mV | 3.9 to 6.5 mV | 0.5 | extracted core |
-| hysteresis_width_1 | slow_hot | 1 | 5.9 mV | 3.9 to 6.5 mV | 0.6 | extracted core |
-| hysteresis_width_1 | fast_cold | 1 | 4.4 mV | 3.9 to 6.5 mV | 0.5 | extracted core |
-| hysteresis_width_1 | skewed_hot | 1 | 5.9 mV | 3.9 to 6.5 mV | 0.6002 | extracted core |
-| hysteresis_width_2 | typical | 1 | 10.4 mV | 7.8 to 13 mV | 2.599 | extracted core |
-| hysteresis_width_2 | slow_cold | 1 | 8.7 mV | 7.8 to 13 mV | 0.9 | extracted core |
-| hysteresis_width_2 | slow_hot | 1 | 11.9 mV | 7.8 to 13 mV | 1.1 | extracted core |
-| hysteresis_width_2 | fast_cold | 1 | 8.6 mV | 7.8 to 13 mV | 0.8 | extracted core |
-| hysteresis_width_2 | skewed_hot | 1 | 11.7 mV | 7.8 to 13 mV | 1.3 | extracted core |
-| hysteresis_width_3 | typical | 1 | 20.8 mV | 15.6 to 26 mV | 5.2 | extracted core |
-| hysteresis_width_3 | slow_cold | 1 | 17.5 mV | 15.6 to 26 mV | 1.9 | extracted core |
-| hysteresis_width_3 | slow_hot | 1 | 23.9 mV | 15.6 to 26 mV | 2.1 | extracted core |
-| hysteresis_width_3 | fast_cold | 1 | 17.4 mV | 15.6 to 26 mV | 1.8 | extracted core |
-| hysteresis_width_3 | skewed_hot | 1 | 23.3 mV | 15.6 to 26 mV | 2.7 | extracted core |
-| hysteresis_centre | typical | 1 | 0.05 mV | -1 to 1 mV | 0.95 | extracted core |
-| hysteresis_centre | slow_cold | 1 | -0.05 mV | -1 to 1 mV | 0.95 | extracted core |
-| hysteresis_centre | slow_hot | 1 | -0.05 mV | -1 to 1 mV | 0.95 | extracted core |
-| hysteresis_centre | fast_cold | 1 | 0 mV | -1 to 1 mV | 1 | extracted core |
-| hysteresis_centre | skewed_hot | 1 | 0.05 mV | -1 to 1 mV | 0.95 | extracted core |
-| model_hysteresis | typical | 1 | 1.511 % | <= 10 % | 8.489 | extracted core |
-| model_hysteresis | slow_cold | 1 | 0.769 % | <= 10 % | 9.231 | extracted core |
-| model_hysteresis | slow_hot | 1 | 0.736 % | <= 10 % | 9.264 | extracted core |
-| model_hysteresis | fast_cold | 1 | 1.367 % | <= 10 % | 8.633 | extracted core |
-| model_hysteresis | skewed_hot | 1 | 1.437 % | <= 10 % | 8.563 | extracted core |
+| ct_delay | slow_cold | 4 | 11.74 to 13.03 ns | <= 50 ns | 36.97 | extracted core |
+| ct_delay | slow_hot | 4 | 16.3 to 17.11 ns | <= 50 ns | 32.89 | extracted core |
+| ct_delay_typical (stretch) | typical | 4 | 14.37 to 15.54 ns | <= 30 ns | 14.46 | extracted core |
+| hysteresis_width_1 | typical | 1 | 5.247 mV | 3.9 to 6.5 mV | 1.253 | extracted core |
+| hysteresis_width_1 | slow_cold | 1 | 4.436 mV | 3.9 to 6.5 mV | 0.5356 | extracted core |
+| hysteresis_width_1 | slow_hot | 1 | 6.015 mV | 3.9 to 6.5 mV | 0.4846 | extracted core |
+| hysteresis_width_1 | fast_cold | 1 | 4.425 mV | 3.9 to 6.5 mV | 0.5245 | extracted core |
+| hysteresis_width_1 | skewed_hot | 1 | 5.888 mV | 3.9 to 6.5 mV | 0.6125 | extracted core |
+| hysteresis_width_2 | typical | 1 | 10.42 mV | 7.8 to 13 mV | 2.577 | extracted core |
+| hysteresis_width_2 | slow_cold | 1 | 8.806 mV | 7.8 to 13 mV | 1.006 | extracted core |
+| hysteresis_width_2 | slow_hot | 1 | 11.96 mV | 7.8 to 13 mV | 1.038 | extracted core |
+| hysteresis_width_2 | fast_cold | 1 | 8.783 mV | 7.8 to 13 mV | 0.9829 | extracted core |
+| hysteresis_width_2 | skewed_hot | 1 | 11.7 mV | 7.8 to 13 mV | 1.298 | extracted core |
+| hysteresis_width_3 | typical | 1 | 20.81 mV | 15.6 to 26 mV | 5.19 | extracted core |
+| hysteresis_width_3 | slow_cold | 1 | 17.58 mV | 15.6 to 26 mV | 1.975 | extracted core |
+| hysteresis_width_3 | slow_hot | 1 | 23.9 mV | 15.6 to 26 mV | 2.104 | extracted core |
+| hysteresis_width_3 | fast_cold | 1 | 17.53 mV | 15.6 to 26 mV | 1.926 | extracted core |
+| hysteresis_width_3 | skewed_hot | 1 | 23.37 mV | 15.6 to 26 mV | 2.63 | extracted core |
+| hysteresis_centre | typical | 1 | -0.0118 mV | -1 to 1 mV | 0.9882 | extracted core |
+| hysteresis_centre | slow_cold | 1 | 0.0088 mV | -1 to 1 mV | 0.9912 | extracted core |
+| hysteresis_centre | slow_hot | 1 | 0.0056 mV | -1 to 1 mV | 0.9944 | extracted core |
+| hysteresis_centre | fast_cold | 1 | -0.0031 mV | -1 to 1 mV | 0.9969 | extracted core |
+| hysteresis_centre | skewed_hot | 1 | -0.0085 mV | -1 to 1 mV | 0.9915 | extracted core |
+| model_hysteresis | typical | 1 | 1.331 % | <= 10 % | 8.669 | extracted core |
+| model_hysteresis | slow_cold | 1 | 1.566 % | <= 10 % | 8.434 | extracted core |
+| model_hysteresis | slow_hot | 1 | 1.197 % | <= 10 % | 8.803 | extracted core |
+| model_hysteresis | fast_cold | 1 | 1.487 % | <= 10 % | 8.513 | extracted core |
+| model_hysteresis | skewed_hot | 1 | 1.23 % | <= 10 % | 8.77 | extracted core |
 | single_edge | slow_cold | 1 | 1 | 1 to 1 | 0 | extracted core |
 | single_edge | slow_hot | 1 | 1 | 1 to 1 | 0 | extracted core |
 | single_edge | fast_cold | 1 | 1 | 1 to 1 | 0 | extracted core |
-| ct_supply | typical | 1 | 59.14 uA | <= 70 uA | 10.86 | extracted core |
-| ct_noise | typical | 2 | 129.4 to 138.4 uV | <= 400 uV | 261.6 | extracted core |
-| ct_noise | slow_cold | 2 | 117.8 to 128.4 uV | <= 400 uV | 271.6 | extracted core |
-| ct_noise | slow_hot | 2 | 140.7 to 152.5 uV | <= 400 uV | 247.5 | extracted core |
-| ct_noise | fast_cold | 2 | 116.1 to 123.7 uV | <= 400 uV | 276.3 | extracted core |
-| ct_noise | skewed_hot | 2 | 142.7 to 154.5 uV | <= 400 uV | 245.5 | extracted core |
+| ct_supply | typical | 1 | 59.88 uA | <= 70 uA | 10.12 | extracted core |
+| ct_noise | typical | 2 | 134.3 to 143.6 uV | <= 400 uV | 256.4 | extracted core |
+| ct_noise | slow_cold | 2 | 122.6 to 133.6 uV | <= 400 uV | 266.4 | extracted core |
+| ct_noise | slow_hot | 2 | 146.3 to 158.6 uV | <= 400 uV | 241.4 | extracted core |
+| ct_noise | fast_cold | 2 | 120.3 to 128.2 uV | <= 400 uV | 271.8 | extracted core |
+| ct_noise | skewed_hot | 2 | 148.3 to 160.5 uV | <= 400 uV | 239.5 | extracted core |
 | powerdown_current | typical | 1 | 10.23 nA | <= 100 nA | 89.77 | extracted core |
 | powerdown_current_corners (stretch) | typical | 1 | 10.23 nA | <= 100 nA | 89.77 | extracted core |
-| powerdown_current_corners (stretch) | slow_cold | 1 | 0.156 nA | <= 100 nA | 99.84 | extracted core |
+| powerdown_current_corners (stretch) | slow_cold | 1 | 0.155 nA | <= 100 nA | 99.84 | extracted core |
 | powerdown_current_corners (stretch) | slow_hot | 1 | 28.18 nA | <= 100 nA | 71.82 | extracted core |
-| powerdown_current_corners (stretch) | fast_cold | 1 | 5.366 nA | <= 100 nA | 94.63 | extracted core |
+| powerdown_current_corners (stretch) | fast_cold | 1 | 5.367 nA | <= 100 nA | 94.63 | extracted core |
 | powerdown_current_corners (stretch) | skewed_hot | 1 | 78.5 nA | <= 100 nA | 21.5 | extracted core |
 | wakeup_residual | slow_cold | 1 | 0.03 mV | -1.5 to 1.5 mV | 1.47 | extracted core |
 | wakeup_residual | slow_hot | 1 | -0.41 mV | -1.5 to 1.5 mV | 1.09 | extracted core |
@@ -287,7 +287,9 @@ Generated by doc/results.py from a signoff run of signoff/sikomp.toml on the wor
 
 <!-- end of results table -->
 
-The gain at the trip points of codes 0 and 63, where the pair carries 35 to 49 mV of input, falls to 9.99 to 11.97 dB (recovery bench). The calibration logic closes timing after routing with 0.23 ns of slack at the slow Liberty corner (1.08 V, 125 C) and 0.09 ns at the fast one (1.32 V, -40 C), both from hold, with a 5% derate and nominal parasitics at both corners, because the platform's extraction has one RC model.
+The supply current of the clocked mode (supply_current) includes the calibration logic as the kit's standard cells in transistors, from its synthesised netlist, averaged over the first 20 cycles of a search. That netlist has no clock tree, so the routed logic's clock buffers are not in the figure. The continuous mode's figure (ct_supply) is taken with the clock stopped and the input resting on the trip point, where the CT amp's inverters conduct most and the logic draws only leakage, and the power-down figure leaves the logic out, since it belongs to the microcontroller's digital supply.
+
+The gain at the trip points of the codes nearest +-25 mV, as a part with 25 mV of offset is trimmed, stays at 10.76 dB or more (own row gain_trip, worst at skewed_hot and Vcm 0.15 V). At codes 0 and 63, where the pair carries 35 to 49 mV of input, it falls to about 10 to 12 dB (recovery bench). The calibration logic closes timing after routing with 0.27 ns of slack at the slow Liberty corner (1.08 V, 125 C) and 0.11 ns at the fast one (1.32 V, -40 C), both from hold, with a 5% derate and nominal parasitics at both corners, because the platform's extraction has one RC model.
 
 ## Area
 
@@ -295,10 +297,10 @@ The gain at the trip points of codes 0 and 63, where the pair carries 35 to 49 m
 |---|---|---|
 | preamp | 1,236 um2 (38.0 x 32.5 um) | drawn |
 | StrongARM latch | 115 um2 (8.9 x 13.0 um) | drawn |
-| trim DAC | 6,444 um2 (92.2 x 69.9 um) | drawn |
-| calibration logic | 2,299 um2 of cells, 130 cells with 27 flops | routed in the sg13g2_stdcell flow |
+| trim DAC | 6,878 um2 (94.0 x 73.1 um) | drawn |
+| calibration logic | 4,091 um2 of cells, 240 cells with 46 flops | routed in the sg13g2_stdcell flow |
 | bias MIM capacitors | 10,092 um2 (three of 58 x 58 um) | device area of the schematic, not drawn |
-| bias mirror, clamp, SR latch | not drawn | |
+| bias mirror, clamp, SR latch, CT amp, output select | not drawn | |
 
 ![Drawn core at one scale](plot-layout-core.png)
 
@@ -308,7 +310,7 @@ Each input presents about 150 fF with the clock low and the inputs equal (151 fF
 
 ## Special cases
 
-**A large input held, then a small one.** The clamp holds the starved preamp output, and every first decision after -100 or -300 mV held (and the mirror cases) was right at every corner, both common-mode ends and codes 0, 32 and 63. The output difference does not always settle to within 20% of its final value 3 ns before the deciding edge (own stretch row recovery_settling, 58% at skewed_hot, Vcm 0.35 V, code 0 after -300 mV on the extracted core), because the drawn trim DAC adds about 70 fF to each preamp output. At code 32 the error was 7.5% at typical and 19.4% at slow_hot in the characterisation runs.
+**A large input held, then a small one.** The clamp holds the starved preamp output, and every first decision after -100 or -300 mV held (and the mirror cases) was right at every corner, both common-mode ends and codes 0, 32 and 63. The output difference does not always settle to within 20% of its final value 3 ns before the deciding edge (own stretch row recovery_settling, 86.8% at skewed_hot, Vcm 0.35 V, code 0 after -300 mV on the extracted core), because the drawn trim DAC adds capacitance and extracted junction to each preamp output (doc/attempts/recovery_settling.md). The plot below is from the characterisation runs of the design before the continuous mode, which read 58% at that condition.
 
 ![Recovery after a held large input](plot-recovery.png)
 

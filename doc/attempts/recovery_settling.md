@@ -16,4 +16,4 @@ With the hysteresis cells in place, spines on Metal3 and buses on Metal4 across 
 
 ## Attempt 3: out Metal1 cut to one pad a tap
 
-The extraction gives each output one dummy terminal filled with the net's whole Metal1 (doc/notes/trimdac-output-junction.md). Cutting the Metal1 on the outputs to one pad or bar a tap took the wiring to 41.5 and 41.1 fF and the filled terminal from 18.7 to 10.7 um2. Run: the same deck without the CT amp and route loads, 2026-12-26: 73.7%, and 65.6% with the filled terminal's area set to zero in a copy of the netlist. The best sign-off figure is in the results table of doc/datasheet.md.
+The extraction gives each output one dummy terminal filled with the net's whole Metal1 (doc/notes/trimdac-output-junction.md). Cutting the Metal1 on the outputs to one pad or bar a tap took the wiring to 41.5 and 41.1 fF and the filled terminal from 18.7 to 10.7 um2. Run: the same deck without the CT amp and route loads, 2026-12-26: 73.7%, and 65.6% with the filled terminal's area set to zero in a copy of the netlist. In `.ci/run` of commit b3075c4, with this layout, the CT amp and the route loads in place, the row read 86.77% at skewed_hot, Vcm 0.35 V, its best figure with every block in place so far. It met 20% only at slow_cold and fast_cold (7.4 to 14.7%), and read 21.3 and 33.2% at typical, 43.9 and 68.1% at slow_hot and 54.9% at skewed_hot, Vcm 0.15 V.

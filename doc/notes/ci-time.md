@@ -1,5 +1,37 @@
 # CI time
 
+The continuous mode, the hysteresis, the power-down and the repairs of the review added 25 rows of our own, most of them whole-circuit transients, and CI no longer meets its aim of 30 minutes. One run of .ci/run on a clean clone of commit b3075c4, 8 cores, 2026-12-26, took 70 min 59 s (exit 2, see below). The spec check of `signoff run signoff/sikomp.toml` took 3,602 s and its four planted faults 535 s, pytest 47 s. For its last 25 minutes two crossing runs (`python3 -m benches.crossings --only ...`, two jobs) shared the machine. The benches, timed from their run folders by benches/bench_times.py:
+
+| Bench | Runs | Sum of run times (s) | Longest run (s) |
+|---|---|---|---|
+| alternation | 5 | 454 | 106 |
+| calibration | 26 | 9769 | 417 |
+| ct | 20 | 3177 | 181 |
+| ct_noise | 10 | 61 | 8 |
+| delay | 7 | 311 | 47 |
+| drift | 3 | 1066 | 359 |
+| flow | 1 | 76 | 76 |
+| function | 5 | 3330 | 714 |
+| gain | 10 | 35 | 4 |
+| gain_trip | 10 | 255 | 32 |
+| hysteresis | 5 | 683 | 292 |
+| logic | 1 | 38 | 38 |
+| noise | 10 | 38 | 5 |
+| offset | 160 | 2240 | 25 |
+| powerdown | 5 | 28 | 6 |
+| recovery | 10 | 2143 | 238 |
+| single_edge | 3 | 654 | 330 |
+| supply | 1 | 400 | 400 |
+| trim | 160 | 1268 | 14 |
+| wakeup | 6 | 1837 | 339 |
+| all | | 27862 | |
+
+The run failed on the hysteresis and single_edge rows at slow_cold, where a DC sweep could not follow the loop across its fold (hysteresis-bench.md). The thresholds now come from slow transient ramps in one bench, which also counts the single_edge edges, so the single_edge bench and its 654 s are gone; the ramps took about 3.5 minutes a corner.
+
+Against the run of be2d371 (11,403 s of bench time, 27 minutes), the new rows add about 13,000 s, and the clocked whole-circuit benches got slower by about a third (function 3,330 s against 2,090 s, a calibration run about 375 s against 253 s), from the output select's gates and the SR latch's buffers that switch every cycle. The largest additions are the calibrations with +-15 mV held (10 runs, about 3,800 s), the continuous rows on two mismatch samples with +-15 mV held (20 runs, 3,177 s) and the wake-up rows (6 runs, 1,837 s). The wake-up rows run in the continuous mode: in the clocked mode one run took 12 to 20 minutes, because the latch decides on every one of the 128 edges of the wait. What would bring CI back towards 30 minutes, not done here: one mismatch sample or one sign of the forced input for the continuous rows, and the forced calibrations at the corners where the trim step is largest and smallest only. Each drops coverage that the rows now have.
+
+## Before the continuous mode
+
 The trip searches start with the SR latch held low, which lets them run at 100 ps and the deck's reltol of 1e-4 instead of 20 ps and 1e-5. The calibration transients (calibration and drift benches) end 2 ns after DONE rises, and they and the function bench take steps of up to 500 ps outside the 2 ns decision windows (sr-latch-start.md, time-step.md). The offset bench searches next to the preamp's DC trip point (benches/offset.py): a DC sweep, then four halvings of +-4 mV instead of seven of +-32 mV, for the same 0.5 mV, with the old search as the fallback. Alone on the machine, one calibration run at slow_hot took 163 s for the transient and 23 s for the model's block runs and the residual search, against about 213 s and 100 s before, a drift sample 210 s against about 330 s, and an offset sample 7 s against about 15 s. At slow_hot, Vcm 0.35 V the four offset samples read -0.53, -1.29, -0.42 and 0.73 mV with the centred search against -0.75, -1.25, -0.25 and 0.75 mV on the old grid.
 
 One run of .ci/run on a clean clone of commit be2d371, 8 cores and nothing else running, 2026-12-26, took 26 min 59 s and exited 0. The spec check of `signoff run signoff/sikomp.toml` took 1,484 s, and pytest 30 s. The benches, timed from their run folders by benches/bench_times.py:

@@ -10,26 +10,29 @@ The flow keeps its stock scripts. The configuration sets both Liberty corners fo
 |---|---|---|
 | clk | 20 ns period | 50 MHz |
 | dec | input delay 0 ns (min) to 4.0 ns (max) | the SR latch holds the decision a decision delay after the rising edge, at most 4 ns, and hold takes no credit for it |
-| rst_n, cal | max delay 10 ns, no hold check | asynchronous, each meets a two-flop synchronizer first |
-| trim, half, done | output delay 18 ns (max), 0 ns (min) | the trim DAC settles in the rest of the cycle, and done is read at the next edge |
+| rst_n, cal, en, mode | input delay 0 ns, max delay 10 ns into flops, no hold check into flops | asynchronous: rst_n and en reach reset pins (en only that of the sleep flag, synchronized after it), cal and mode the first flop of a synchronizer |
+| hyst | input delay 0 ns | reaches group through gates only, so that HYST acts with CLK stopped |
+| trim, half, done, group | output delay 18 ns (max), 0 ns (min) | the trim DAC settles in the rest of the cycle, done is read at the next edge, and the groups switch the hysteresis units; the paths from en, mode and hyst to done and group, which have no flop, get the same 2 ns |
 
 Inputs are driven by an sg13g2_buf_2 and every output carries 20 fF.
 
 ## Results
 
-One run on 2 cores gave the figures below (the flow is deterministic, and a second run through `signoff sim` gave the same).
+The run in the sign-off of the logic with MODE, EN and HYST gave the figures below (the flow is deterministic).
 
 | Figure | Value |
 |---|---|
 | Routing violations | 0 |
-| Setup slack, slow corner | 1.160 ns |
-| Hold slack, slow corner | 0.232 ns |
-| Setup slack, fast corner | 1.645 ns |
-| Hold slack, fast corner | 0.089 ns |
-| Standard cells (without fill) | 130, of which 27 flops |
-| Cell area | 2,299 um2 |
+| Setup slack, slow corner | 0.366 ns |
+| Hold slack, slow corner | 0.273 ns |
+| Setup slack, fast corner | 1.311 ns |
+| Hold slack, fast corner | 0.108 ns |
+| Standard cells (without fill) | 240, of which 46 flops |
+| Cell area | 4,091 um2 |
 
-The worst setup path is an output: done to the half port, 0.84 ns after the edge against the 2 ns that the SDC allows. Paths from dec keep more than 15 ns and paths between flops more than 18 ns at the slow corner. The worst hold path at both corners runs from dec through its input buffer and three gates to ones[0], with the clock 0.14 ns late at that flop at the fast corner. The hops between the synchronizer flops follow at 0.30 ns (slow) and 0.13 ns (fast). Setup here includes the recovery checks of the flops' asynchronous resets and the max delay on rst_n and cal, and hold includes the removal checks. The flow's own final report lists no slew, capacitance or fanout violation at either corner, so the clock tree keeps to the Liberty fanout limit of 8.
+The worst setup path is an output: search_mode to the group[2] port, 1.63 ns after the edge against the 2 ns that the SDC allows. The worst hold path at the fast corner runs from dec into its synchronizer's first flop. OpenSTA does not time through the flops' reset pins by default, so the path from en through the sleep flag to done and group is not in these figures; timed once by hand with those arcs enabled it took 1.06 ns at the slow corner. The flow's own final report lists no slew, capacitance or fanout violation at either corner.
+
+The design before the continuous mode (130 cells, 27 flops, 2,299 um2) had 1.160 and 0.232 ns of setup and hold slack at the slow corner and 1.645 and 0.089 ns at the fast one.
 
 ## Run time
 
