@@ -252,7 +252,9 @@ and running schematic and extracted cases. Both are below.
      - Estimated route loads in the top from the planned floorplan (10 fF on each preamp
        output, 15 and 20 fF on the bias lines, a few fF elsewhere) until the top is drawn.
        ``make crossings`` now runs on the extracted blocks with those loads.
-     - Every whole-circuit row; doc/crossings.md.
+     - Every whole-circuit row; doc/crossings.md, rerun on the extracted core with the route
+       loads: every row held at every crossing, the function bench included, and the recovery
+       settling target was missed at the hot ones (41 to 103%).
    * - Comments against figures: preamp.spice gave the loads a quarter of the branch current
        (3.8 of 20 uA), clamp.spice put the follower near weak inversion at 24 uA (moderate),
        and the supply figure did not say that the clock tree's buffers are left out.

@@ -103,7 +103,7 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | the hysteresis feedback's sign swapped in the table that the trim DAC's schematic and layout share (tests/faults/hysteresis_sign.patch) | circuit | hysteresis_width_1 in signoff/sikomp.toml, LVS still matching |
 | the hysteresis group enables not held back by DONE (tests/faults/cal_groups_before_done.patch) | logic | logic_bench in signoff/sikomp.toml |
 
-The crossings that are no corner (slow and cold at 1.32 V, fast and hot at 1.08 V, sf cold, fs cold and hot, and passives against transistors) are recorded in doc/crossings.md, run once on the schematic by `make crossings`. Every row held there, and only the recovery settling target was missed, at fast and hot with 1.08 V (24%).
+The crossings that are no corner (slow and cold at 1.32 V, fast and hot at 1.08 V, sf cold, fs cold and hot, and passives against transistors) are recorded in doc/crossings.md, run once by `make crossings` on the extracted preamp, latch and trim DAC with the top's estimated route loads (2026-12-26, working tree of 1e0185d). Every row held there, the function bench included, and only the recovery settling target was missed, at every hot crossing (41 to 103%, worst at fast and hot with 1.08 V, Vcm 0.35 V), as at the hot corners.
 
 ## Using it
 

@@ -2,109 +2,114 @@
 
 # Crossings
 
-Each block's shortest bench and the whole-circuit function bench, run once on the schematic at the crossings of the specification's ranges that are no sign-off corner. Trim reach is the nominal device (no mismatch draw). The function bench calibrates from reset with the logic in the loop.
+Each block's shortest bench and the whole-circuit function bench, run once at the crossings of the specification's ranges that are no sign-off corner, on the extracted preamp, latch and trim DAC with the other blocks as schematics and the top's estimated wire loads. Trim reach is the nominal device (no mismatch draw). The function bench calibrates from reset with the logic in the loop.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives | Vcm (V) | Bench | Figure | Value | Limit |
 |---|---|---|---|---|---|---|---|---|---|
 | slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | gain | gain_db | 11.58 | 10 to 14 |
-| slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | noise | noise_uv | 173 | at most 400 |
-| slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | delay | delay_ns | 0.7054 | at most 4 |
+| slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | noise | noise_uv | 127.7 | at most 400 |
+| slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | delay | delay_ns | 1.06 | at most 4 |
 | slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | trim | reach_mv | 35.9 | at least 25 |
 | slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | recovery | correct_pct | 100 | at least 100 |
-| slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | recovery | error_pct | 2.95 | at most 20 |
+| slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | recovery | error_pct | 10 | at most 20 |
 | slow_cold_high | ss | 1.32 | -40 | wcs | 0.15 | function | correct_pct | 100 | at least 100 |
 | slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | gain | gain_db | 12.5 | 10 to 14 |
-| slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | noise | noise_uv | 162 | at most 400 |
-| slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | delay | delay_ns | 0.7105 | at most 4 |
+| slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | noise | noise_uv | 119.4 | at most 400 |
+| slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | delay | delay_ns | 1.064 | at most 4 |
 | slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | trim | reach_mv | 35.01 | at least 25 |
 | slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | recovery | correct_pct | 100 | at least 100 |
-| slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | recovery | error_pct | 7.03 | at most 20 |
+| slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | recovery | error_pct | 15.93 | at most 20 |
 | slow_cold_high | ss | 1.32 | -40 | wcs | 0.35 | function | correct_pct | 100 | at least 100 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | gain | gain_db | 11.15 | 10 to 14 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | noise | noise_uv | 220.2 | at most 400 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | delay | delay_ns | 0.6918 | at most 4 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | trim | reach_mv | 48.03 | at least 25 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | gain | gain_db | 11.14 | 10 to 14 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | noise | noise_uv | 161.5 | at most 400 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | delay | delay_ns | 1.065 | at most 4 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | trim | reach_mv | 48 | at least 25 |
 | fast_hot | ff | 1.08 | 85 | bcs | 0.15 | recovery | correct_pct | 100 | at least 100 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | recovery | error_pct | 11.61 | at most 20 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.15 | recovery | error_pct | 65.87 (missed) | at most 20 |
 | fast_hot | ff | 1.08 | 85 | bcs | 0.15 | function | correct_pct | 100 | at least 100 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | gain | gain_db | 12.18 | 10 to 14 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | noise | noise_uv | 204.9 | at most 400 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | delay | delay_ns | 0.6949 | at most 4 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | trim | reach_mv | 47.1 | at least 25 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | gain | gain_db | 12.17 | 10 to 14 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | noise | noise_uv | 149.7 | at most 400 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | delay | delay_ns | 1.067 | at most 4 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | trim | reach_mv | 47.07 | at least 25 |
 | fast_hot | ff | 1.08 | 85 | bcs | 0.35 | recovery | correct_pct | 100 | at least 100 |
-| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | recovery | error_pct | 24.07 (missed) | at most 20 |
+| fast_hot | ff | 1.08 | 85 | bcs | 0.35 | recovery | error_pct | 102.6 (missed) | at most 20 |
 | fast_hot | ff | 1.08 | 85 | bcs | 0.35 | function | correct_pct | 100 | at least 100 |
 | skewed_cold | sf | 1.08 | -40 | typ | 0.15 | gain | gain_db | 11.49 | 10 to 14 |
-| skewed_cold | sf | 1.08 | -40 | typ | 0.15 | noise | noise_uv | 175.6 | at most 400 |
-| skewed_cold | sf | 1.08 | -40 | typ | 0.15 | delay | delay_ns | 1.153 | at most 4 |
+| skewed_cold | sf | 1.08 | -40 | typ | 0.15 | noise | noise_uv | 130.5 | at most 400 |
+| skewed_cold | sf | 1.08 | -40 | typ | 0.15 | delay | delay_ns | 1.651 | at most 4 |
 | skewed_cold | sf | 1.08 | -40 | typ | 0.15 | trim | reach_mv | 35.23 | at least 25 |
 | skewed_cold | sf | 1.08 | -40 | typ | 0.15 | recovery | correct_pct | 100 | at least 100 |
-| skewed_cold | sf | 1.08 | -40 | typ | 0.15 | recovery | error_pct | 3.56 | at most 20 |
+| skewed_cold | sf | 1.08 | -40 | typ | 0.15 | recovery | error_pct | 10.69 | at most 20 |
 | skewed_cold | sf | 1.08 | -40 | typ | 0.15 | function | correct_pct | 100 | at least 100 |
-| skewed_cold | sf | 1.08 | -40 | typ | 0.35 | gain | gain_db | 12.51 | 10 to 14 |
-| skewed_cold | sf | 1.08 | -40 | typ | 0.35 | noise | noise_uv | 163.3 | at most 400 |
-| skewed_cold | sf | 1.08 | -40 | typ | 0.35 | delay | delay_ns | 1.182 | at most 4 |
+| skewed_cold | sf | 1.08 | -40 | typ | 0.35 | gain | gain_db | 12.5 | 10 to 14 |
+| skewed_cold | sf | 1.08 | -40 | typ | 0.35 | noise | noise_uv | 121.1 | at most 400 |
+| skewed_cold | sf | 1.08 | -40 | typ | 0.35 | delay | delay_ns | 1.679 | at most 4 |
 | skewed_cold | sf | 1.08 | -40 | typ | 0.35 | trim | reach_mv | 34.49 | at least 25 |
 | skewed_cold | sf | 1.08 | -40 | typ | 0.35 | recovery | correct_pct | 100 | at least 100 |
-| skewed_cold | sf | 1.08 | -40 | typ | 0.35 | recovery | error_pct | 8.37 | at most 20 |
+| skewed_cold | sf | 1.08 | -40 | typ | 0.35 | recovery | error_pct | 18.04 | at most 20 |
 | skewed_cold | sf | 1.08 | -40 | typ | 0.35 | function | correct_pct | 100 | at least 100 |
 | fs_cold | fs | 1.08 | -40 | typ | 0.15 | gain | gain_db | 11.98 | 10 to 14 |
-| fs_cold | fs | 1.08 | -40 | typ | 0.15 | noise | noise_uv | 172 | at most 400 |
-| fs_cold | fs | 1.08 | -40 | typ | 0.15 | delay | delay_ns | 0.53 | at most 4 |
+| fs_cold | fs | 1.08 | -40 | typ | 0.15 | noise | noise_uv | 127.2 | at most 400 |
+| fs_cold | fs | 1.08 | -40 | typ | 0.15 | delay | delay_ns | 0.972 | at most 4 |
 | fs_cold | fs | 1.08 | -40 | typ | 0.15 | trim | reach_mv | 36.38 | at least 25 |
 | fs_cold | fs | 1.08 | -40 | typ | 0.15 | recovery | correct_pct | 100 | at least 100 |
-| fs_cold | fs | 1.08 | -40 | typ | 0.15 | recovery | error_pct | 3.61 | at most 20 |
+| fs_cold | fs | 1.08 | -40 | typ | 0.15 | recovery | error_pct | 10.6 | at most 20 |
 | fs_cold | fs | 1.08 | -40 | typ | 0.15 | function | correct_pct | 100 | at least 100 |
 | fs_cold | fs | 1.08 | -40 | typ | 0.35 | gain | gain_db | 13.04 | 10 to 14 |
-| fs_cold | fs | 1.08 | -40 | typ | 0.35 | noise | noise_uv | 159.5 | at most 400 |
-| fs_cold | fs | 1.08 | -40 | typ | 0.35 | delay | delay_ns | 0.5342 | at most 4 |
+| fs_cold | fs | 1.08 | -40 | typ | 0.35 | noise | noise_uv | 117.8 | at most 400 |
+| fs_cold | fs | 1.08 | -40 | typ | 0.35 | delay | delay_ns | 0.9762 | at most 4 |
 | fs_cold | fs | 1.08 | -40 | typ | 0.35 | trim | reach_mv | 35.71 | at least 25 |
 | fs_cold | fs | 1.08 | -40 | typ | 0.35 | recovery | correct_pct | 100 | at least 100 |
-| fs_cold | fs | 1.08 | -40 | typ | 0.35 | recovery | error_pct | 8.32 | at most 20 |
+| fs_cold | fs | 1.08 | -40 | typ | 0.35 | recovery | error_pct | 17.43 | at most 20 |
 | fs_cold | fs | 1.08 | -40 | typ | 0.35 | function | correct_pct | 100 | at least 100 |
 | fs_hot | fs | 1.08 | 85 | typ | 0.15 | gain | gain_db | 11.49 | 10 to 14 |
-| fs_hot | fs | 1.08 | 85 | typ | 0.15 | noise | noise_uv | 217 | at most 400 |
-| fs_hot | fs | 1.08 | 85 | typ | 0.15 | delay | delay_ns | 0.5978 | at most 4 |
-| fs_hot | fs | 1.08 | 85 | typ | 0.15 | trim | reach_mv | 49.16 | at least 25 |
+| fs_hot | fs | 1.08 | 85 | typ | 0.15 | noise | noise_uv | 158.7 | at most 400 |
+| fs_hot | fs | 1.08 | 85 | typ | 0.15 | delay | delay_ns | 1.055 | at most 4 |
+| fs_hot | fs | 1.08 | 85 | typ | 0.15 | trim | reach_mv | 49.15 | at least 25 |
 | fs_hot | fs | 1.08 | 85 | typ | 0.15 | recovery | correct_pct | 100 | at least 100 |
-| fs_hot | fs | 1.08 | 85 | typ | 0.15 | recovery | error_pct | 3.67 | at most 20 |
+| fs_hot | fs | 1.08 | 85 | typ | 0.15 | recovery | error_pct | 41.03 (missed) | at most 20 |
 | fs_hot | fs | 1.08 | 85 | typ | 0.15 | function | correct_pct | 100 | at least 100 |
 | fs_hot | fs | 1.08 | 85 | typ | 0.35 | gain | gain_db | 12.53 | 10 to 14 |
-| fs_hot | fs | 1.08 | 85 | typ | 0.35 | noise | noise_uv | 201.6 | at most 400 |
-| fs_hot | fs | 1.08 | 85 | typ | 0.35 | delay | delay_ns | 0.6 | at most 4 |
-| fs_hot | fs | 1.08 | 85 | typ | 0.35 | trim | reach_mv | 48.29 | at least 25 |
+| fs_hot | fs | 1.08 | 85 | typ | 0.35 | noise | noise_uv | 147 | at most 400 |
+| fs_hot | fs | 1.08 | 85 | typ | 0.35 | delay | delay_ns | 1.056 | at most 4 |
+| fs_hot | fs | 1.08 | 85 | typ | 0.35 | trim | reach_mv | 48.28 | at least 25 |
 | fs_hot | fs | 1.08 | 85 | typ | 0.35 | recovery | correct_pct | 100 | at least 100 |
-| fs_hot | fs | 1.08 | 85 | typ | 0.35 | recovery | error_pct | 10.31 | at most 20 |
+| fs_hot | fs | 1.08 | 85 | typ | 0.35 | recovery | error_pct | 63.42 (missed) | at most 20 |
 | fs_hot | fs | 1.08 | 85 | typ | 0.35 | function | correct_pct | 100 | at least 100 |
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | gain | gain_db | 11.39 | 10 to 14 |
-| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | noise | noise_uv | 175.2 | at most 400 |
-| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | delay | delay_ns | 0.5634 | at most 4 |
+| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | noise | noise_uv | 129.5 | at most 400 |
+| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | delay | delay_ns | 0.8065 | at most 4 |
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | trim | reach_mv | 35.72 | at least 25 |
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | recovery | correct_pct | 100 | at least 100 |
-| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | recovery | error_pct | 2.92 | at most 20 |
+| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | recovery | error_pct | 8.45 | at most 20 |
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.15 | function | correct_pct | 100 | at least 100 |
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | gain | gain_db | 12.26 | 10 to 14 |
-| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | noise | noise_uv | 164.8 | at most 400 |
-| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | delay | delay_ns | 0.5667 | at most 4 |
+| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | noise | noise_uv | 121.6 | at most 400 |
+| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | delay | delay_ns | 0.8088 | at most 4 |
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | trim | reach_mv | 34.81 | at least 25 |
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | recovery | correct_pct | 100 | at least 100 |
-| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | recovery | error_pct | 6.93 | at most 20 |
+| fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | recovery | error_pct | 13.78 | at most 20 |
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | 0.35 | function | correct_pct | 100 | at least 100 |
 | slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | gain | gain_db | 11.38 | 10 to 14 |
-| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | noise | noise_uv | 218 | at most 400 |
-| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | delay | delay_ns | 0.8966 | at most 4 |
+| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | noise | noise_uv | 160 | at most 400 |
+| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | delay | delay_ns | 1.491 | at most 4 |
 | slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | trim | reach_mv | 48.69 | at least 25 |
 | slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | recovery | correct_pct | 100 | at least 100 |
-| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | recovery | error_pct | 3.63 | at most 20 |
+| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | recovery | error_pct | 44.26 (missed) | at most 20 |
 | slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.15 | function | correct_pct | 100 | at least 100 |
 | slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | gain | gain_db | 12.47 | 10 to 14 |
-| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | noise | noise_uv | 201.9 | at most 400 |
-| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | delay | delay_ns | 0.9041 | at most 4 |
+| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | noise | noise_uv | 147.7 | at most 400 |
+| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | delay | delay_ns | 1.497 | at most 4 |
 | slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | trim | reach_mv | 47.83 | at least 25 |
 | slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | recovery | correct_pct | 100 | at least 100 |
-| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | recovery | error_pct | 10.89 | at most 20 |
+| slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | recovery | error_pct | 69.39 (missed) | at most 20 |
 | slow_hot_bcs | ss | 1.08 | 85 | bcs | 0.35 | function | correct_pct | 100 | at least 100 |
 
 Missed or failed:
 
-- fast_hot, Vcm 0.35 V, recovery.error_pct: 24.07 (missed)
+- fast_hot, Vcm 0.15 V, recovery.error_pct: 65.87 (missed)
+- fast_hot, Vcm 0.35 V, recovery.error_pct: 102.6 (missed)
+- fs_hot, Vcm 0.15 V, recovery.error_pct: 41.03 (missed)
+- fs_hot, Vcm 0.35 V, recovery.error_pct: 63.42 (missed)
+- slow_hot_bcs, Vcm 0.15 V, recovery.error_pct: 44.26 (missed)
+- slow_hot_bcs, Vcm 0.35 V, recovery.error_pct: 69.39 (missed)
