@@ -234,7 +234,9 @@ and running schematic and extracted cases. Both are below.
        near codes 20 and 44 and the model must predict the trip point from its bit weights.
        ``make ramp-residual`` records one part per corner from a slow ramp with the clock
        running (doc/ramp-residual.md).
-     - residual_offset_forced and model_agreement_forced at every corner (benches/calibration.py).
+     - residual_offset_forced and model_agreement_forced at every corner (benches/calibration.py);
+       doc/ramp-residual.md: the residual from a slow ramp with the clock running agreed with the
+       bisection within 0.02 mV (one ramp step) at every corner, one sample each, extracted core.
    * - Gain at the codes in use: the gain row is taken at mid code with zero input, and at the
        trip points of codes 16 and 48 (skewed_hot, Vcm 0.15 V, schematic) it was 10.78 dB.
      - medium
