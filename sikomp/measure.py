@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 
 def reach(trip_low_code, trip_mid_code, trip_high_code):
     """Trim reach, the smaller of its two directions, from the DC trip points at codes 0, mid and 63.
@@ -51,8 +53,6 @@ def farthest(values):
 
 def crossings(time_s, wave, level, start_s, stop_s):
     """How many times a waveform crosses level between start_s and stop_s, either way."""
-    import numpy as np
-
     time_s, wave = np.asarray(time_s, dtype=float), np.asarray(wave, dtype=float)
     if len(time_s) < 2 or len(time_s) != len(wave) or np.any(np.diff(time_s) < 0):
         raise ValueError("crossings need a waveform on an increasing time axis")
