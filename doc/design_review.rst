@@ -305,3 +305,8 @@ units, the bias switches, the route loads and the logic), by hand calculation.
      - Not covered yet: single_edge at slow_cold with 1 fF from ct to outn added to the top
        reached no operating point in ngspice with a group enabled, where the same deck without it
        passes, so the coupling waits for the drawn top.
+   * - Power-down current stated without its conditions: CLK running, or fast NMOS and PMOS at
+       85 C, exceed 100 nA.
+     - low
+     - Datasheet and README give CLK stopped and the sign-off corners.
+     - None: documents only.

@@ -72,8 +72,8 @@ Own rows of the clocked mode, the continuous mode, the hysteresis and the power-
 | single_edge | exactly 1 | 1 | every run | met |
 | ct_supply | at most 70 uA | 59.88 uA | typical | met |
 | ct_noise | at most 400 uV | 160.5 uV | skewed_hot, Vcm 0.15 V | met |
-| powerdown_current | at most 100 nA | 10.23 nA | typical | met |
-| powerdown_current_corners (stretch) | at most 100 nA | 78.5 nA | skewed_hot | met |
+| powerdown_current | at most 100 nA | 10.23 nA | typical, CLK stopped | met |
+| powerdown_current_corners (stretch) | at most 100 nA | 78.5 nA | skewed_hot, CLK stopped | met at the sign-off corners; missed with fast NMOS and PMOS at 85 C, which no sign-off corner covers |
 | wakeup_residual | within +-1.5 mV | -0.41 mV | slow_hot | met |
 | wakeup_done_cycles | exactly 128 cycles | 128 cycles | every run | met |
 | wakeup_decisions | at least 100 % | 100 % | every run | met |

@@ -1,6 +1,6 @@
 # Sikomp datasheet
 
-Sikomp is a comparator for the analog-comparator peripheral of a microcontroller on IHP SG13G2. In its clocked mode it decides the sign of INP - INN on every rising edge of a 50 MHz clock. In its continuous mode OUT follows the input with no clock, with a hysteresis of about 5, 10 or 20 mV where selected, and EN low powers it down to about 10 nA. It runs from 1.08 to 1.32 V over -40 to 85 C with an input common mode of 0.15 to 0.35 V, and trims its own input offset with a 6-bit current DAC and a search in logic, in the mode it is used in. After trimming, the residual offset is within 1.5 mV at every corner, where an untrimmed comparator of this kind shows several millivolts.
+Sikomp is a comparator for the analog-comparator peripheral of a microcontroller on IHP SG13G2. In its clocked mode it decides the sign of INP - INN on every rising edge of a 50 MHz clock. In its continuous mode OUT follows the input with no clock, with a hysteresis of about 5, 10 or 20 mV where selected, and EN low powers it down to about 10 nA at typical with CLK stopped. It runs from 1.08 to 1.32 V over -40 to 85 C with an input common mode of 0.15 to 0.35 V, and trims its own input offset with a 6-bit current DAC and a search in logic, in the mode it is used in. After trimming, the residual offset is within 1.5 mV at every corner, where an untrimmed comparator of this kind shows several millivolts.
 
 The input stage is a PMOS-only preamp: an sg13_lv_pmos pair into diode-connected sg13_lv_pmos loads, every device with its bulk on its own source. The gain is set by a ratio of like currents, so it holds at 11 to 13 dB over process and temperature. A clamp of two NMOS followers holds an output that a large input starves, so that a small input right after a large one is still decided right. In the clocked mode an NMOS StrongARM latch decides on the rising clock edge and a NAND SR latch, behind an input buffer on each side, holds the result as OUT for the next cycle. In the continuous mode a second gain stage on the preamp outputs (the CT amp) drives OUT through the output select, and the trim DAC steers up to 16 more units toward the side that OUT already shows, which makes the hysteresis.
 
@@ -114,7 +114,7 @@ A slow input (1 mV/us) through either threshold gives exactly one OUT edge with 
 
 ### Power-down and wake-up
 
-With EN low the bias pulls pbias to VDD and nbias to VSS, which turns off the preamp, the clamp, the trim DAC's sinks and the CT amp. OUT is held low and DONE falls, also with CLK stopped, and the latch clock is held low from the next low phase of CLK (a clock stopped high keeps it high until then). The microcontroller turns IREF off as well. The logic keeps a finished code, and abandons a search that was running. The supply current is then about 10 nA at typical and 25 C, and up to about 80 nA at slow NMOS with fast PMOS and 85 C, almost all of it leakage (powerdown_current and powerdown_current_corners in the results table).
+With EN low the bias pulls pbias to VDD and nbias to VSS, which turns off the preamp, the clamp, the trim DAC's sinks and the CT amp. OUT is held low and DONE falls, also with CLK stopped, and the latch clock is held low from the next low phase of CLK (a clock stopped high keeps it high until then). The microcontroller turns IREF off as well. The logic keeps a finished code, and abandons a search that was running. With CLK stopped, the supply current is then about 10 nA at typical and 25 C, and up to about 80 nA over the sign-off corners (slow NMOS with fast PMOS at 85 C), almost all of it leakage (powerdown_current and powerdown_current_corners in the results table, both with CLK held low). Fast NMOS and PMOS at 85 C, which no sign-off corner covers, leak several times more, over 100 nA. A clock left running through power-down adds the switching current of the output select's clock gates, and the current then exceeds 100 nA even at typical, so stop CLK while EN is low.
 
 When EN rises (with IREF), the bias lines start as at power-up and take up to about 2.4 us to settle to 1% after a full power-down, since pbias first slews from VDD (Start-up below). The logic counts 128 rising edges of CLK from EN before it raises DONE with the kept code, or restarts the abandoned search, which then ends 182 edges after EN. CLK must run for the count, and OUT and the hysteresis must not be relied on until DONE is high again: the group enables rise only with DONE, so a wake-up with the clock stopped early has no hysteresis. From the edge that raises DONE, 5 mV of either sign is decided right, and a search abandoned by EN low ends with a residual as small as that of a plain calibration (wakeup_decisions and wakeup_residual in the results table, continuous mode at slow_cold, slow_hot and fast_cold).
 
