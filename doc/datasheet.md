@@ -114,7 +114,7 @@ A slow input (1 mV/us) through either threshold gives exactly one OUT edge with 
 
 ### Power-down and wake-up
 
-With EN low the bias pulls pbias to VDD and nbias to VSS, which turns off the preamp, the clamp, the trim DAC's sinks and the CT amp. OUT is held low and DONE falls, also with CLK stopped, and the latch clock is held low from the next low phase of CLK (a clock stopped high keeps it high until then). The microcontroller turns IREF off as well. The logic keeps a finished code, and abandons a search that was running. With CLK stopped, the supply current is then about 10 nA at typical and 25 C, and up to about 80 nA over the sign-off corners (slow NMOS with fast PMOS at 85 C), almost all of it leakage (powerdown_current and powerdown_current_corners in the results table, both with CLK held low). Fast NMOS and PMOS at 85 C, which no sign-off corner covers, leak several times more, over 100 nA. A clock left running through power-down adds the switching current of the output select's clock gates, and the current then exceeds 100 nA even at typical, so stop CLK while EN is low.
+With EN low the bias pulls pbias to VDD and nbias to VSS, which turns off the preamp, the clamp, the trim DAC's sinks and the CT amp. OUT is held low and DONE falls, also with CLK stopped, and the latch clock is held low from the next low phase of CLK (a clock stopped high keeps it high until then). The microcontroller turns IREF off as well. The logic keeps a finished code, and abandons a search that was running. With CLK stopped, the supply current is then about 10 nA at typical and 25 C, and up to about 80 nA over the sign-off corners (slow NMOS with fast PMOS at 85 C), almost all of it leakage (powerdown_current and powerdown_current_corners in the results table). Fast NMOS and PMOS at 85 C, which no sign-off corner covers, leak several times more, over 100 nA. A clock left running through power-down adds the switching current of the output select's clock gates, and the current then exceeds 100 nA even at typical, so stop CLK while EN is low.
 
 When EN rises (with IREF), the bias lines start as at power-up and take up to about 2.4 us to settle to 1% after a full power-down, since pbias first slews from VDD (Start-up below). The logic counts 128 rising edges of CLK from EN before it raises DONE with the kept code, or restarts the abandoned search, which then ends 182 edges after EN. CLK must run for the count, and OUT and the hysteresis must not be relied on until DONE is high again: the group enables rise only with DONE, so a wake-up with the clock stopped early has no hysteresis. From the edge that raises DONE, 5 mV of either sign is decided right, and a search abandoned by EN low ends with a residual as small as that of a plain calibration (wakeup_decisions and wakeup_residual in the results table, continuous mode at slow_cold, slow_hot and fast_cold).
 
