@@ -23,7 +23,7 @@ The preamp is a single PMOS-only stage. Its sg13_lv_pmos input pair and its diod
 
 ## Results
 
-The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, the modes, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit b3075c4 on 2026-12-26 (71 minutes on 8 cores, doc/notes/ci-time.md), with the rows of the hysteresis bench from `signoff sim signoff/sikomp.toml hysteresis` on the working tree after that bench moved from DC sweeps to slow ramps, because the DC sweep failed at slow_cold in that run (doc/notes/hysteresis-bench.md). The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp, SR latch, CT amp and output select are schematics with estimated wire loads, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. In that run the preamp, latch and trim DAC configurations gave SIGNOFF PASS, and sikomp failed only on the hysteresis rows at slow_cold and on the planted fault aimed at them, which the ramps mend. signoff/pending lists the recovery target that the extracted core still misses and the crossings not yet rerun.
+The datasheet, doc/datasheet.md, describes Sikomp to an integrator: pins, operation, the calibration handshake, the modes, start-up, every row at every corner with its margin, the main curves and the special cases. The short table below is the worst of each row from `.ci/run` on a clean clone of commit b3075c4 on 2026-12-26 (71 minutes on 8 cores, doc/notes/ci-time.md), with the rows of the hysteresis bench from `signoff sim signoff/sikomp.toml hysteresis` on the working tree after that bench moved from DC sweeps to slow ramps, because the DC sweep failed at slow_cold in that run (doc/notes/hysteresis-bench.md). The preamp, latch and trim DAC are extracted from their layout in every sign-off bench, and the bias, clamp, SR latch, CT amp and output select are schematics with estimated wire loads, which is why the sign-off labels these rows schematic. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. In that run the preamp, latch and trim DAC configurations gave SIGNOFF PASS, and sikomp failed only on the hysteresis rows at slow_cold and on the planted fault aimed at them, which the ramps mend. signoff/pending lists the recovery target that the extracted core still misses.
 
 Rows of the specification (locked):
 
